@@ -1,0 +1,3 @@
+from luabias.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,78 @@
+import argparse
+import subprocess
+import sys
+
+from luabias.errors import LuabiasError
+
+CELLS = ("cdac",)
+
+
+def command_size(args):
+    from luabias.size import size
+    size(args.spec, build=args.build)
+
+
+def command_layout(args):
+    from luabias.layout import draw
+    from luabias.checks import check_cell
+    gds = draw(args.cell, build=args.build)
+    print(f"wrote {gds}")
+    check_cell(args.cell, gds)
+
+
+def command_check(args):
+    from luabias.checks import check_cell
+    from luabias.layout import gds_path
+    check_cell(args.cell, args.gds or gds_path(args.cell, args.build))
+
+
+def command_signoff(args):
+    config = f"signoff/{args.config}.toml"
+    result = subprocess.run(["signoff", "run", config], check=False)
+    if result.returncode:
+        raise LuabiasError(f"signoff run {config} exited with {result.returncode}")
+
+
+def command_pending(args):
+    raise LuabiasError(f"'luabias {args.command}' is not built yet; signoff/pending lists it")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="luabias", description="size, draw and sign off the bias DAC")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    size = commands.add_parser("size", help="size the devices and write sizes.json and netlists")
+    size.add_argument("spec")
+    size.add_argument("--build", default="build")
+    size.set_defaults(run=command_size)
+
+    layout = commands.add_parser("layout", help="draw a cell and run the layout checks")
+    layout.add_argument("cell", choices=CELLS)
+    layout.add_argument("--build", default="build")
+    layout.set_defaults(run=command_layout)
+
+    check = commands.add_parser("check", help="run the layout checks on a drawn cell")
+    check.add_argument("cell", choices=CELLS)
+    check.add_argument("--gds", help="the GDS to check (default: the built one)")
+    check.add_argument("--build", default="build")
+    check.set_defaults(run=command_check)
+
+    signoff = commands.add_parser("signoff", help="run signoff on a configuration")
+    signoff.add_argument("config", choices=("integrator",))
+    signoff.set_defaults(run=command_signoff)
+
+    for name in ("sim", "views"):
+        later = commands.add_parser(name, help="not built yet")
+        later.add_argument("rest", nargs="*")
+        later.set_defaults(run=command_pending)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except LuabiasError as error:
+        print(f"luabias {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
