@@ -1,0 +1,267 @@
+import json
+import math
+import os
+import tempfile
+from pathlib import Path
+
+from luabias import kit as kits
+from luabias.errors import LuabiasError
+from luabias.netlist import BRANCH_UNITS, write_cdac
+from luabias.sizing import capacitors, switches
+from luabias.sizing.probes import Bench, Probe
+from luabias.spec import load
+
+# the width loop stops after this many ngspice rounds
+ROUNDS = 4
+
+
+def check_against_kit(spec, kit):
+    limits = [
+        ("cdac.max_plate_um2", "Mim_g", "at most", 1.0, "um2"),
+        ("feedback.max_plate_pf", "cmim_maxC", "at most", 1e12, "pF"),
+        ("switch.length_um", "nmosHV_minL", "at least", 1e6, "um"),
+        ("switch.min_width_um", "nmosHV_minW", "at least", 1e6, "um"),
+        ("switch.min_width_um", "nmosHV_maxW", "at most", 1e6, "um"),
+    ]
+    for key, rule, sense, scale, unit in limits:
+        limit = kits.tech_value(rule, kit) * scale
+        value = spec[key]
+        above = sense == "at most" and value > limit * (1 + 1e-9)
+        below = sense == "at least" and value < limit * (1 - 1e-9)
+        if above or below:
+            raise LuabiasError(
+                f"{spec.path}: {key} {value:g} must be {sense} {limit:g} {unit} ({rule} in the kit's sg13g2_tech.json)"
+            )
+
+
+def typical_corner(corners):
+    for corner in corners:
+        if corner.process == "tt" and corner.cap == "typ":
+            return corner
+    raise LuabiasError("the corner list has no typical corner (process tt with cap typ)")
+
+
+def per_corner(figures, name):
+    return {corner: values[name] for corner, values in figures.items()}
+
+
+def driven_ron(figures):
+    return {corner: max(values["ron_driven_vref"], values["ron_driven_vcm"]) for corner, values in figures.items()}
+
+
+def switch_charges(figures, corners, switch):
+    total, channel, feedthrough = {}, {}, {}
+    for corner in corners:
+        values = figures[corner.name]
+        overlap = 0.5 * (values[f"overlap_on_{switch}"] + values[f"overlap_off_{switch}"])
+        feedthrough[corner.name] = overlap * corner.vdd
+        total[corner.name] = values[f"charge_{switch}"]
+        channel[corner.name] = total[corner.name] - feedthrough[corner.name]
+        if channel[corner.name] <= 0:
+            raise LuabiasError(
+                f"corner {corner.name}: {switch} switch charge {total[corner.name]:.3g} C "
+                f"is below its overlap charge {feedthrough[corner.name]:.3g} C"
+            )
+    return total, channel, feedthrough
+
+
+def design(spec, corners, bench, kit, generator):
+    typical = typical_corner(corners)
+    vstep, vcm, vref = spec["supply.vstep"], spec["supply.vcm"], spec.vref
+    plate_limit = spec["cdac.max_plate_um2"]
+    length = spec["switch.length_um"]
+    min_width = capacitors.grid_up(spec["switch.min_width_um"])
+    max_width = kits.tech_value("nmosHV_maxW", kit) * 1e6
+    window = switches.settle_window(spec["clock.frequency_hz"], spec["switch.settle_fraction"])
+    error = spec["switch.settle_error"]
+
+    # unit capacitor
+    side = capacitors.unit_side(spec["cdac.unit_mismatch_pct"], kits.tech_value("cmim_minLW", kit) * 1e6)
+    capacitors.check_plate(side, side, plate_limit, "Cu")
+
+    # densities from Cu and the largest plate allowed
+    probe_side = capacitors.grid_down(math.sqrt(plate_limit))
+    shapes = (("cu", side, side), ("probe", probe_side, probe_side))
+    first = bench.measure(Probe(shapes, min_width, min_width, length, vcm, vref))
+    area_density, perimeter_density = capacitors.densities(
+        (side, side, first[typical.name]["c_cu"]), (probe_side, probe_side, first[typical.name]["c_probe"])
+    )
+
+    # feedback capacitor
+    cf_target = first[typical.name]["c_cu"] * vstep / (spec["step.target_uv"] * 1e-6)
+    plates, plate_side = capacitors.feedback_plates(
+        cf_target, area_density, perimeter_density, spec["feedback.max_plate_pf"] * 1e-12, plate_limit
+    )
+
+    # switch width from settling, rechecked at the chosen width
+    def margins_of(figures):
+        taus = switches.time_constants(
+            driven_ron(figures), per_corner(figures, "ron_top"), per_corner(figures, "c_cu")
+        )
+        return taus, switches.margins(taus, window, error)
+
+    width = switches.width(margins_of(first)[1], min_width, min_width, max_width)
+    for _ in range(ROUNDS):
+        shapes = (("cu", side, side), ("cf", plate_side, plate_side))
+        figures = bench.measure(Probe(shapes, width, width, length, vcm, vref))
+        taus, margins = margins_of(figures)
+        if min(margins.values()) >= 1:
+            break
+        width = switches.width(margins, width, min_width, max_width)
+    switches.check_margins(margins)
+
+    # steps at every corner
+    cu = per_corner(figures, "c_cu")
+    plate = per_corner(figures, "c_cf")
+    cf = {name: plates * value for name, value in plate.items()}
+    steps = capacitors.steps_uv(cu, cf, vstep)
+    capacitors.check_steps(steps, spec["step.min_uv"], spec["step.max_uv"])
+
+    # switch charge
+    top_total, top_channel, top_feedthrough = switch_charges(figures, corners, "top")
+    at_vref = switch_charges(figures, corners, "driven_vref")[0]
+    at_vcm = switch_charges(figures, corners, "driven_vcm")[0]
+    driven_charge = {name: max(at_vref[name], at_vcm[name]) for name in cu}
+    unit_charge = {name: value * vstep for name, value in cu.items()}
+    imbalance = spec["switch.split_imbalance"]
+    residual = switches.residual(top_total, unit_charge, imbalance, spec.units)
+
+    def fc(values):
+        return {name: round6(value * 1e15) for name, value in values.items()}
+
+    worst_corner, worst_margin = capacitors.least(margins)
+    rows, columns = spec["cdac.rows"], spec["cdac.columns"]
+    return {
+        "generator": generator,
+        "kit": kit,
+        "corners": [corner.name for corner in corners],
+        "typical_corner": typical.name,
+        "vref_v": round6(vref),
+        "vcm_v": round6(vcm),
+        "vstep_v": round6(vstep),
+        "array": {"rows": rows, "columns": columns, "dummies": spec.dummies, "units": spec.units},
+        "cu": {
+            "w_um": side,
+            "l_um": side,
+            "area_um2": round6(side * side),
+            "perimeter_um": round6(4 * side),
+            "mismatch_pct": round6(capacitors.unit_mismatch_pct(side, side)),
+            "c_ff": fc(cu),
+        },
+        "cf": {
+            "plates": plates,
+            "w_um": plate_side,
+            "l_um": plate_side,
+            "plate_area_um2": round6(plate_side * plate_side),
+            "target_pf": round6(cf_target * 1e12),
+            "plate_c_pf": {name: round6(value * 1e12) for name, value in plate.items()},
+            "c_pf": {name: round6(value * 1e12) for name, value in cf.items()},
+        },
+        "step_uv": {name: round6(value) for name, value in steps.items()},
+        "switch_top": {
+            "w_um": width,
+            "l_um": length,
+            "ron_ohm": {name: round6(value) for name, value in per_corner(figures, "ron_top").items()},
+            "charge_fc": fc(top_total),
+            "channel_fc": fc(top_channel),
+            "feedthrough_fc": fc(top_feedthrough),
+        },
+        "switch_driven": [
+            {
+                "branch": branch,
+                "units": len(units),
+                "w_um": width,
+                "l_um": length,
+                "count": len(units),
+                "ron_ohm": {name: round6(value / len(units)) for name, value in driven_ron(figures).items()},
+                "charge_fc": {name: round6(value * len(units) * 1e15) for name, value in driven_charge.items()},
+            }
+            for branch, units in sorted(BRANCH_UNITS.items())
+        ],
+        "settling": {
+            "window_ns": round6(window * 1e9),
+            "error": error,
+            "time_constant_ps": {name: round6(value * 1e12) for name, value in taus.items()},
+            "margin": {name: round6(value) for name, value in margins.items()},
+            "worst_corner": worst_corner,
+            "worst_margin": round6(worst_margin),
+        },
+        "residual": {
+            "split_imbalance": imbalance,
+            "unit_charge_fc": fc(unit_charge),
+            "per_corner": {
+                name: {key: round6(value) for key, value in figures_at.items()} for name, figures_at in residual.items()
+            },
+        },
+    }
+
+
+def round6(value):
+    return float(f"{value:.6g}")
+
+
+def table(sizes):
+    cu, cf, top = sizes["cu"], sizes["cf"], sizes["switch_top"]
+    settling, residual = sizes["settling"], sizes["residual"]
+    driven = {entry["branch"]: entry for entry in sizes["switch_driven"]}
+    units = sizes["array"]["units"]
+    lines = [
+        f"Cu {cu['w_um']:g} x {cu['l_um']:g} um, mismatch sigma {cu['mismatch_pct']:.3f} %",
+        f"Cf {cf['plates']} plates of {cf['w_um']:g} x {cf['l_um']:g} um ({cf['plate_area_um2']:.0f} um2 each)",
+        f"VREF {sizes['vref_v']:g} V, VCM {sizes['vcm_v']:g} V, Vstep {sizes['vstep_v']:g} V",
+        f"switches sg13_hv_nmos W/L {top['w_um']:g}/{top['l_um']:g} um, one top-plate pair per unit, "
+        f"driven switches repeated once per unit",
+        f"settling in {settling['window_ns']:g} ns to {settling['error']:g}: "
+        f"worst margin {settling['worst_margin']:.0f} at {settling['worst_corner']}",
+        f"residual top-plate charge (res) of 1 and {units} units for a {residual['split_imbalance']:.0%} "
+        f"split imbalance, against one unit's charge (Q unit)",
+        "",
+        f"{'corner':<9}{'Cu fF':>8}{'Cf pF':>8}{'step uV':>9}{'Ron top':>9}{'Ron drv':>9}"
+        f"{'Q sw fC':>9}{'channel':>9}{'Q unit':>8}{'res 1':>8}{f'res {units}':>8}",
+    ]
+    for name in sizes["corners"]:
+        figures = residual["per_corner"][name]
+        lines.append(
+            f"{name:<9}{cu['c_ff'][name]:>8.3f}{cf['c_pf'][name]:>8.3f}{sizes['step_uv'][name]:>9.2f}"
+            f"{top['ron_ohm'][name]:>9.0f}{driven[0]['ron_ohm'][name]:>9.0f}"
+            f"{top['charge_fc'][name]:>9.3f}{top['channel_fc'][name]:>9.3f}"
+            f"{residual['unit_charge_fc'][name]:>8.3f}"
+            f"{figures['per_unit_fraction']:>8.1%}{figures['all_units_fraction']:>8.0%}"
+        )
+    return "\n".join(lines)
+
+
+def write(sizes, build, generator):
+    build = Path(build)
+    sizes_path = build / "sizes.json"
+    netlist_path = build / "netlist" / "cdac.spice"
+
+    # both files are finished beside their targets before either is replaced
+    sizes_temporary = build / ".sizes.json.tmp"
+    netlist_temporary = netlist_path.parent / ".cdac.spice.tmp"
+    try:
+        write_cdac(sizes, netlist_temporary, generator)
+        sizes_temporary.write_text(json.dumps(sizes, indent=2) + "\n")
+        os.replace(netlist_temporary, netlist_path)
+        os.replace(sizes_temporary, sizes_path)
+    finally:
+        sizes_temporary.unlink(missing_ok=True)
+        netlist_temporary.unlink(missing_ok=True)
+    return sizes_path, netlist_path
+
+
+def size(spec_path, build="build"):
+    spec = load(spec_path)
+    kit = spec["kit"]
+    kits.root(kit)
+    check_against_kit(spec, kit)
+    corners = kits.load_corners(spec["corners"], kit)
+    generator = f"luabias size {spec_path}"
+
+    with tempfile.TemporaryDirectory(prefix="luabias-size-") as runs:
+        sizes = design(spec, corners, Bench(corners, runs, kit), kit, generator)
+
+    sizes_path, netlist_path = write(sizes, build, generator)
+    print(table(sizes))
+    print(f"\nwrote {sizes_path} and {netlist_path}")
+    return sizes

@@ -1,0 +1,114 @@
+import tomllib
+from pathlib import Path
+
+from luabias.errors import LuabiasError
+
+POSITIVE = "positive"
+FRACTION = "fraction"
+BELOW_ONE = "below one"
+
+KINDS = {str: "a string", int: "an integer", float: "a number"}
+
+# dotted key, type, rule
+KEYS = [
+    ("kit", str, None),
+    ("corners", str, None),
+    ("supply.vdd", float, POSITIVE),
+    ("supply.vcm", float, POSITIVE),
+    ("supply.vstep", float, POSITIVE),
+    ("clock.frequency_hz", float, POSITIVE),
+    ("step.target_uv", float, POSITIVE),
+    ("step.min_uv", float, POSITIVE),
+    ("step.max_uv", float, POSITIVE),
+    ("cdac.bits", int, POSITIVE),
+    ("cdac.rows", int, POSITIVE),
+    ("cdac.columns", int, POSITIVE),
+    ("cdac.unit_mismatch_pct", float, POSITIVE),
+    ("cdac.max_plate_um2", float, POSITIVE),
+    ("feedback.max_plate_pf", float, POSITIVE),
+    ("switch.length_um", float, POSITIVE),
+    ("switch.min_width_um", float, POSITIVE),
+    ("switch.settle_fraction", float, FRACTION),
+    ("switch.settle_error", float, BELOW_ONE),
+    ("switch.split_imbalance", float, FRACTION),
+]
+
+
+class Spec:
+    """Design inputs read from a spec file, looked up by dotted key."""
+
+    def __init__(self, path, values):
+        self.path = Path(path)
+        self.values = values
+
+    def __getitem__(self, key):
+        return self.values[key]
+
+    @property
+    def vref(self):
+        return self["supply.vcm"] + self["supply.vstep"]
+
+    @property
+    def units(self):
+        return 2 ** self["cdac.bits"] - 1
+
+    @property
+    def dummies(self):
+        rows, columns = self["cdac.rows"], self["cdac.columns"]
+        return (rows + 2) * (columns + 2) - rows * columns
+
+
+def lookup(table, key):
+    value = table
+    for part in key.split("."):
+        if not isinstance(value, dict) or part not in value:
+            return None, False
+        value = value[part]
+    return value, True
+
+
+def checked(name, key, value, kind, rule):
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if isinstance(value, bool) or not isinstance(value, kind):
+        raise LuabiasError(f"{name}: {key} must be {KINDS[kind]}, not {value!r}")
+    if rule == POSITIVE and not value > 0:
+        raise LuabiasError(f"{name}: {key} must be positive, not {value}")
+    if rule == FRACTION and not 0 < value <= 1:
+        raise LuabiasError(f"{name}: {key} must be above 0 and at most 1, not {value}")
+    if rule == BELOW_ONE and not 0 < value < 1:
+        raise LuabiasError(f"{name}: {key} must lie between 0 and 1, not {value}")
+    return value
+
+
+def load(path):
+    path = Path(path)
+    name = str(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise LuabiasError(f"{name}: no such file") from None
+    except OSError as problem:
+        raise LuabiasError(f"{name}: {problem.strerror}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
+        raise LuabiasError(f"{name}: not valid TOML ({problem})") from None
+
+    values = {}
+    for key, kind, rule in KEYS:
+        value, found = lookup(table, key)
+        if not found:
+            raise LuabiasError(f"{name}: missing key {key}")
+        values[key] = checked(name, key, value, kind, rule)
+    spec = Spec(path, values)
+
+    if not spec["step.min_uv"] <= spec["step.target_uv"] <= spec["step.max_uv"]:
+        raise LuabiasError(
+            f"{name}: step.target_uv {spec['step.target_uv']:g} is outside "
+            f"step.min_uv {spec['step.min_uv']:g} to step.max_uv {spec['step.max_uv']:g}"
+        )
+    if spec["cdac.rows"] * spec["cdac.columns"] != spec.units:
+        raise LuabiasError(
+            f"{name}: cdac.rows x cdac.columns is {spec['cdac.rows'] * spec['cdac.columns']}, "
+            f"but {spec['cdac.bits']} bits need {spec.units} units"
+        )
+    return spec

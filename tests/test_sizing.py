@@ -1,0 +1,257 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from luabias import cli, kit, ngspice
+from luabias.errors import LuabiasError
+from luabias.netlist import BRANCH_UNITS
+from luabias.size import size
+from luabias.sizing import capacitors, switches
+from luabias.sizing.probes import Bench, Probe
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "spec" / "bias_dac.toml"
+LIMITS = ROOT / "signoff" / "integrator.limits.toml"
+
+# cmim_core in the kit's capacitors_mod.lib: CJ = cap_carea (1.5 fF/um2 at cap_typ, 0.9x at bcs, 1.1x at wcs),
+# CJSW = 40 aF/um, TC1 = 3.6e-6, TC2 = 2e-9, TNOM = 27
+AREA_FF = {"typ": 1.5, "bcs": 1.35, "wcs": 1.65}
+PERIMETER_FF = 0.04
+
+
+def mim_ff(w_um, l_um, cap, temp):
+    delta = temp - 27
+    return (AREA_FF[cap] * w_um * l_um + PERIMETER_FF * 2 * (w_um + l_um)) * (1 + 3.6e-6 * delta + 2e-9 * delta**2)
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    build = tmp_path_factory.mktemp("size") / "build"
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        return size("spec/bias_dac.toml", build=str(build)), build
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return {corner.name: corner for corner in kit.load_corners(LIMITS)}
+
+
+@pytest.fixture(scope="module")
+def probed(corners, tmp_path_factory):
+    probe = Probe((("plan", 2.6, 2.6), ("oblong", 10.0, 40.0)), 0.6, 1.2, 0.6, 0.40, 0.65)
+    bench = Bench(list(corners.values()), tmp_path_factory.mktemp("probe"), kit.KIT)
+    return bench.measure(probe)
+
+
+# full run
+
+
+def test_files_written(sized):
+    sizes, build = sized
+    written = json.loads((build / "sizes.json").read_text())
+    assert written == sizes
+    assert written["generator"] == "luabias size spec/bias_dac.toml"
+    example = {"generator", "kit", "array", "cu", "switch_top", "switch_driven"}
+    assert example <= set(written)
+    assert written["array"] == {"rows": 3, "columns": 5, "dummies": 20, "units": 15}
+    assert [entry["units"] for entry in written["switch_driven"]] == [len(BRANCH_UNITS[b]) for b in range(4)]
+
+    netlist = (build / "netlist" / "cdac.spice").read_text()
+    assert "written by luabias size spec/bias_dac.toml" in netlist
+    assert netlist.count(" cap_cmim ") == 35
+    assert netlist.count(" sg13_hv_nmos ") == 2 * 15 + 2 * 15
+    assert not list(build.rglob(".*.tmp"))
+
+
+def test_steps(sized):
+    sizes, _ = sized
+    for corner, step in sizes["step_uv"].items():
+        assert 60 <= step <= 90
+        recomputed = sizes["cu"]["c_ff"][corner] * 1e-15 * sizes["vstep_v"] / (sizes["cf"]["c_pf"][corner] * 1e-12)
+        assert step == pytest.approx(recomputed * 1e6, rel=1e-4)
+    assert sizes["step_uv"]["tt"] == pytest.approx(75.0, rel=5e-3)
+    assert sizes["vref_v"] - sizes["vcm_v"] == pytest.approx(sizes["vstep_v"])
+
+
+def test_unit_against_model_parameters(sized, corners):
+    cu = sized[0]["cu"]
+    assert cu["mismatch_pct"] <= 0.4
+    for name, corner in corners.items():
+        assert cu["c_ff"][name] == pytest.approx(mim_ff(cu["w_um"], cu["l_um"], corner.cap, corner.temp), rel=1e-3)
+
+
+def test_feedback_plates(sized, corners):
+    cf = sized[0]["cf"]
+    assert cf["w_um"] * cf["l_um"] <= 5600
+    for name, corner in corners.items():
+        plate = mim_ff(cf["w_um"], cf["l_um"], corner.cap, corner.temp) / 1000
+        assert cf["plate_c_pf"][name] == pytest.approx(plate, rel=1e-3)
+        assert cf["plate_c_pf"][name] <= 8.0
+        assert cf["c_pf"][name] == pytest.approx(cf["plates"] * cf["plate_c_pf"][name], rel=1e-5)
+
+
+def test_switch_settling(sized):
+    sizes, _ = sized
+    assert sizes["switch_top"]["w_um"] >= 0.6
+    assert sizes["settling"]["worst_margin"] >= 1
+    assert sizes["settling"]["worst_margin"] == min(sizes["settling"]["margin"].values())
+
+
+def test_corner_step_outside_window(tmp_path, monkeypatch, capsys):
+    text = SPEC.read_text().replace("min_uv = 60.0\nmax_uv = 90.0", "min_uv = 74.9\nmax_uv = 75.1")
+    spec = tmp_path / "spec.toml"
+    spec.write_text(text)
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["size", str(spec), "--build", str(tmp_path / "build")]) == 1
+    assert "Cu step outside 74.9 to 75.1 uV at" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+# ngspice figures against the model and a direct operating point
+
+
+def test_plan_unit_reads_kit_value(probed, corners):
+    assert probed["tt"]["c_plan"] == pytest.approx(10.556e-15, rel=1e-4)
+    for name, corner in corners.items():
+        assert probed[name]["c_oblong"] * 1e15 == pytest.approx(mim_ff(10, 40, corner.cap, corner.temp), rel=1e-3)
+
+
+def test_on_resistance_against_operating_point(probed, corners, tmp_path):
+    corner = corners["tt"]
+    deck = "\n".join(
+        [
+            "* switch operating point",
+            *corner.deck_lines(kinds=("mos",)),
+            f"Vg g 0 {corner.vdd}",
+            "Vs s 0 0.40",
+            "Vd d 0 0.40",
+            "XM1 d g s 0 sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1",
+            ".control",
+            "op",
+            "let ron = 1 / @n.xm1.nsg13_hv_nmos[gds]",
+            "let cox = @n.xm1.nsg13_hv_nmos[lp_cox]",
+            "let overdrive = @n.xm1.nsg13_hv_nmos[vgs] - @n.xm1.nsg13_hv_nmos[vth]",
+            "print ron cox overdrive",
+            ".endc",
+            ".end",
+            "",
+        ]
+    )
+    point = ngspice.run(deck, tmp_path, ["ron", "cox", "overdrive"])
+    assert probed["tt"]["ron_top"] == pytest.approx(point["ron"], rel=0.02)
+
+    # channel charge near Cox (VGS - VT), total charge less the overlap charge
+    overlap = 0.5 * (probed["tt"]["overlap_on_top"] + probed["tt"]["overlap_off_top"]) * corner.vdd
+    channel = probed["tt"]["charge_top"] - overlap
+    assert channel == pytest.approx(point["cox"] * point["overdrive"], rel=0.25)
+
+
+def test_wider_switch_conducts_better(probed):
+    for values in probed.values():
+        assert values["ron_driven_vcm"] < values["ron_top"] / 1.5
+        assert values["ron_driven_vref"] > values["ron_driven_vcm"]
+
+
+# limits the sizing enforces
+
+
+def test_plate_limit():
+    assert capacitors.check_plate(5600, 1, 5600) == 5600
+    assert capacitors.check_plate(70, 80, 5600) == 5600
+    with pytest.raises(LuabiasError, match="5601 um2, over the 5600 um2"):
+        capacitors.check_plate(5601, 1, 5600)
+    with pytest.raises(LuabiasError, match="over the 5600 um2"):
+        capacitors.check_plate(74.84, 74.84, 5600)
+
+
+def test_feedback_plate_count():
+    area, perimeter = 1.5e-15, 4e-17
+    largest = capacitors.square_value(capacitors.grid_down(74.83), area, perimeter)
+    assert capacitors.feedback_plates(16.0e-12, area, perimeter, 8e-12, 5600)[0] == 2
+    assert capacitors.feedback_plates(16.1e-12, area, perimeter, 8e-12, 5600)[0] == 3
+    count, side = capacitors.feedback_plates(2 * largest, area, perimeter, 9e-12, 5600)
+    assert count == 2 and side * side <= 5600
+    count, side = capacitors.feedback_plates(2 * largest * 1.001, area, perimeter, 9e-12, 5600)
+    assert count == 3 and side * side <= 5600
+
+
+def test_densities():
+    area, perimeter = 1.5e-15, 4e-17
+
+    def shape(w, l):
+        return (w, l, area * w * l + perimeter * 2 * (w + l))
+
+    assert capacitors.densities(shape(2.5, 2.5), shape(74.8, 74.8)) == pytest.approx((area, perimeter))
+    with pytest.raises(LuabiasError, match="cannot separate"):
+        capacitors.densities(shape(3, 3), shape(3, 3))
+
+
+def test_unit_side():
+    assert capacitors.unit_side(0.4, 1.14) == 2.5
+    assert capacitors.unit_side(0.399, 1.14) == 2.51
+    assert capacitors.unit_side(5.0, 1.14) == 1.14
+
+
+def test_step_window():
+    capacitors.check_steps({"tt": 75.0, "ss_hot": 60.0, "ff_cold": 90.0}, 60, 90)
+    with pytest.raises(LuabiasError, match="at ff_cold 90.01 uV"):
+        capacitors.check_steps({"tt": 75.0, "ff_cold": 90.01}, 60, 90)
+    with pytest.raises(LuabiasError, match="at ss_hot 59.99 uV$"):
+        capacitors.check_steps({"ss_hot": 59.99, "tt": 75.0}, 60, 90)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_and_greatest(order):
+    values = dict(list({"a": 70.0, "b": 80.0}.items())[::order])
+    assert capacitors.least(values) == ("a", 70.0)
+    assert capacitors.greatest(values) == ("b", 80.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_switch_width(order):
+    def both(pairs):
+        return dict(list(pairs.items())[::order])
+
+    assert switches.width(both({"a": 1.0, "b": 3.0}), 0.6, 0.6, 10) == 0.6
+    assert switches.width(both({"a": 0.99, "b": 3.0}), 0.6, 0.6, 10) == 0.61
+    assert switches.width(both({"a": 2.0, "b": 0.5}), 0.6, 0.6, 10) == 1.2
+    assert switches.width(both({"a": 0.06, "b": 1.0}), 0.6, 0.6, 10) == 10
+    with pytest.raises(LuabiasError, match="over the kit's 10 um"):
+        switches.width(both({"a": 0.0599, "b": 1.0}), 0.6, 0.6, 10)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settling_margin(order):
+    switches.check_margins(dict(list({"a": 1.0, "b": 5.0}.items())[::order]))
+    with pytest.raises(LuabiasError, match="margin below 1 at a 0.999$"):
+        switches.check_margins(dict(list({"a": 0.999, "b": 5.0}.items())[::order]))
+
+
+def test_margin_arithmetic():
+    taus = switches.time_constants({"tt": 6e3}, {"tt": 4e3}, {"tt": 10e-15})
+    assert taus["tt"] == pytest.approx(100e-12)
+    window = switches.settle_window(62.5e3, 0.25)
+    assert window == pytest.approx(2e-6)
+    margin = switches.margins(taus, window, 1e-6)["tt"]
+    assert margin == pytest.approx(2e-6 / (13.8155 * 100e-12), rel=1e-4)
+
+
+def test_residual():
+    result = switches.residual({"tt": 4e-15}, {"tt": 2.5e-15}, 0.1, 15)["tt"]
+    assert result["per_unit_fc"] == pytest.approx(0.4)
+    assert result["per_unit_fraction"] == pytest.approx(0.16)
+    assert result["all_units_fc"] == pytest.approx(6.0)
+    assert result["all_units_fraction"] == pytest.approx(2.4)
+
+
+def test_residual_in_sizes(sized):
+    sizes, _ = sized
+    residual = sizes["residual"]
+    for corner, figures in residual["per_corner"].items():
+        charge = sizes["switch_top"]["charge_fc"][corner]
+        assert figures["per_unit_fc"] == pytest.approx(residual["split_imbalance"] * charge, rel=1e-5)
+        assert figures["per_unit_fraction"] == pytest.approx(
+            figures["per_unit_fc"] / residual["unit_charge_fc"][corner], rel=1e-5
+        )
