@@ -22,8 +22,11 @@ def command_layout(args):
 
 def command_check(args):
     from luabias.checks import check_cell
-    from luabias.layout import gds_path
-    check_cell(args.cell, args.gds or gds_path(args.cell, args.build))
+    gds = args.gds
+    if gds is None:
+        from luabias.layout import gds_path
+        gds = gds_path(args.cell, args.build)
+    check_cell(args.cell, gds)
 
 
 def command_signoff(args):
