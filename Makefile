@@ -1,0 +1,33 @@
+PYTHON ?= python3
+VENV ?= .venv
+PY := $(VENV)/bin/python
+LUABIAS := $(PY) -m luabias
+SPEC ?= spec/bias_dac.toml
+SOURCES := $(wildcard luabias/*.py luabias/*/*.py templates/*)
+
+.PHONY: all install test signoff clean
+
+all: build/gds/cdac.gds
+
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+build/sizes.json: $(SPEC) signoff/integrator.limits.toml $(SOURCES) | install
+	$(LUABIAS) size $(SPEC)
+
+build/gds/cdac.gds: build/sizes.json $(SOURCES) | install
+	$(LUABIAS) layout cdac
+
+test: all
+	$(PY) -m pytest -q
+
+signoff: all
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/integrator.toml
+
+clean:
+	rm -rf build

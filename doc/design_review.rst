@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan of the first release was read by three reviewers, each looking for one kind of failure. A second reading of the plan added cases S1 to S3. Each finding is listed with the case that fails, the fix taken into the design, and the test or sign-off run that covers it. Where that test is not written yet, the step of the plan that adds it is named and the item stands in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With one top node shared by all 15 units, the amplifier offset moves (15 Cu + Cpar) Vos onto Cf in every cycle whatever the code. The ratio rows leave 0.9 to 1.1 near -1.6 mV or +1.9 mV of offset, which the kit's mismatch reaches, and code 0 drifts by about 7 uV a cycle.
+     - high
+     - Each unit has its own pair of top-plate switches, only the selected branches are clocked, unselected plates stay at VCM, and code 0 toggles no switch. Offset and switch residuals then scale with the code and become a gain error.
+     - cdac netlist and layout (one switch pair for each unit, in LVS). Step bench over 40 mismatch samples and the forced-offset study come with the integrator.
+   * - R2
+     - Cm of 10 pF and a 14 pF hold capacitor as single MIM devices break the kit's rule MIM.g (5625 um2 per device).
+     - high
+     - Every large capacitor is built from plates of at most 5600 um2 in parallel, and the sizing refuses a larger plate.
+     - tests/test_sizing.py (5601 um2 refused, 5600 um2 accepted) and the kit's DRC on cdac in signoff.
+   * - R3
+     - Eight channels at 0 V joined to a 2.9 V bus pull the bus down by 1.24 V, SUM follows through Cf to about -0.84 V, and the reset and top-plate switches leak thousands of steps of charge from Cf.
+     - high
+     - The first write joins every channel under RST, and normal refresh joins only channels near the bus, with far joins limited so that the bus moves less than 0.25 V.
+     - bias_dac refresh bench, row join_error. Pending until bias_dac exists.
+   * - R4
+     - With RST sampled by the clock, the noise bench's operating point leaves SUM without a DC path, and .noise linearises a saturated amplifier.
+     - high
+     - RST closes the reset switch and clears the code latches at once, and its release is synchronous.
+     - Noise bench goal on op_offset_mv. Comes with the integrator.
+   * - R5
+     - A 200 kHz unity-gain bandwidth with 45 degrees of phase margin at 300 pF settles to 0.1 % in about 16 us, against a half period of 8 us.
+     - medium
+     - The output stage is sized from the closed-loop poles, with a second pole of at least 2 pi 280 kHz at 300 pF at ss_hot.
+     - Settling bench at 100, 150 and 300 pF. Comes with the amplifier.
+   * - R6
+     - A class-A output stage draws a constant supply current, so the refresh charge cannot be seen in the supply.
+     - medium
+     - Class-AB output stage with at most 40 uA quiescent current.
+     - Refresh bench against equations (2) and (3). Pending until bias_dac exists.
+   * - R7
+     - The demultiplexer's transmission gates reach a source-bulk voltage of 2.9 V, beyond a table that stops at 1.5 V.
+     - medium
+     - The gm/ID tables sweep VSB from 0 to 3.3 V, and a lookup outside the grid is an error.
+     - Table test outside the grid. Comes with the gm/ID tables.
+   * - R8
+     - The installed OpenVAF compiles analog events without warning but never runs them as events.
+     - medium
+     - The Verilog-A model holds its charge with ddt() and switches with level-sensitive conductances.
+     - Static-clock operating point and a 100-cycle comparison. Comes with the views.
+   * - R9
+     - bias_dac had no sign-off configuration, so its top-level route and refresh bench would never be checked.
+     - medium
+     - Locked limits for bias_dac and a sign-off run in CI once the cell exists.
+     - signoff/bias_dac.toml. Pending until bias_dac exists.
+
+Cases of the second reading
+---------------------------
+
+Each case below holds for the plan as written. None of the parts it concerns is built yet, so the rule is part of the design description in the reference manual and the case stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - failing case
+     - rule for the design
+     - status
+   * - S1
+     - The clock edge that ends phase 2 also loads new values of B and UP. If the code latches switch the driven plates before the top-plate switches to SUM have opened, a downward stop (B from 15 to 0 with UP low) or an UP reversal pulls part of the last packet back, up to 15 steps. An upward ramp that stops is not affected, so upward step benches cannot show it.
+     - B and UP are captured on the rising edge of CLK, but reach the switch gating only after early phase 2 has opened and before phase 1 starts.
+     - Not built yet. Project row integrator stop_error (downward stop and UP reversal), pending until the clock generator and its bench exist.
+   * - S2
+     - The offset charge keeps its sign in both directions, so an up step is Cu (Vstep + Vos) / Cf and a down step Cu (Vstep - Vos) / Cf. With Vos of 1 mV they differ by 0.8 %, and unsorted refresh, which steps up and down between channels, drifts by about 5 steps for every 50 mV travelled up and back.
+     - The step bench prints the ratio of down to up steps over the mismatch samples. An unsorted pass starts from RST and counts up and down steps with separately measured step sizes.
+     - Not built yet. Project row integrator down_up_ratio, and the held-voltage error of unsorted refresh in the bias_dac refresh bench, both pending.
+   * - S3
+     - A change of one target connects all eight channels under RST, so the seven unchanged electrodes are pulled to VCM and recover only when the ramp reaches their codes, up to 0.45 s later at code 1.
+     - The all-channel write is used only at power-up. After a target change only the changed channels join, one per cycle, at their new codes.
+     - Not built yet. Refresh bench case of a single target change, pending with bias_dac.
