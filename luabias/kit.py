@@ -1,12 +1,12 @@
 import json
 import os
 import re
-import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
 from luabias.errors import LuabiasError
+from luabias.files import read_table
 
 KIT = "ihp-sg13g2"
 
@@ -129,14 +129,7 @@ class Corner:
 def load_corners(path, kit=KIT):
     check_kit(kit)
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise LuabiasError(f"{path}: no such file") from None
-    except OSError as problem:
-        raise LuabiasError(f"{path}: {problem.strerror}") from None
-    except tomllib.TOMLDecodeError as problem:
-        raise LuabiasError(f"{path}: not valid TOML ({problem})") from None
+    table = read_table(path, "TOML")
 
     if table.get("kit", kit) != kit:
         raise LuabiasError(f"{path}: kit {table['kit']} differs from the spec's {kit}")

@@ -1,7 +1,7 @@
-import tomllib
 from pathlib import Path
 
 from luabias.errors import LuabiasError
+from luabias.files import read_table
 
 POSITIVE = "positive"
 FRACTION = "fraction"
@@ -84,14 +84,7 @@ def checked(name, key, value, kind, rule):
 def load(path):
     path = Path(path)
     name = str(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise LuabiasError(f"{name}: no such file") from None
-    except OSError as problem:
-        raise LuabiasError(f"{name}: {problem.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
-        raise LuabiasError(f"{name}: not valid TOML ({problem})") from None
+    table = read_table(path, "TOML")
 
     values = {}
     for key, kind, rule in KEYS:

@@ -1,8 +1,8 @@
-import json
 import math
 from pathlib import Path
 
 from luabias.errors import LuabiasError
+from luabias.files import read_table
 from luabias.kit import tech_value
 
 CELLS = ("cdac",)
@@ -57,14 +57,7 @@ def check_unit(cu, where):
 
 def load_sizes(path):
     path = Path(path)
-    try:
-        sizes = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise LuabiasError(f"{path}: no such file (run luabias size first)") from None
-    except OSError as problem:
-        raise LuabiasError(f"{path}: {problem.strerror}") from None
-    except json.JSONDecodeError as problem:
-        raise LuabiasError(f"{path}: not valid JSON ({problem})") from None
+    sizes = read_table(path, "JSON", " (run luabias size first)")
 
     where = str(path)
     array = field(sizes, "array", where)
