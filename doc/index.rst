@@ -60,6 +60,61 @@ Sizing
 
 ``luabias size spec/bias_dac.toml`` reads the design inputs, takes the corners from signoff/integrator.limits.toml and measures every capacitor and switch figure with ngspice at each corner. Any cap_cmim plate larger than 5600 um2 is refused, below the kit's limit of 5625 um2 for one MIM device, so Cf and every large capacitor is built from several plates in parallel.
 
+The unit capacitor is sized from its mismatch. The kit's MIM mismatch model gives a sigma of 1 % um divided by the square root of the plate area, so the 0.4 % target of the design inputs calls for a 2.5 um square unit, slightly smaller than the 2.6 um of the plan. Cf is then chosen for a Cu step of 75 uV at the typical corner, and the step at the other corners follows from the capacitances that ngspice reads there. The switches settle in far less than their window, so they stay at the smallest rated size (W = L = 0.6 um), and every driven-plate switch is repeated once for each unit of its branch so that all branches settle alike.
+
+.. list-table:: Sizing at the corners (``luabias size spec/bias_dac.toml``)
+   :header-rows: 1
+
+   * - corner
+     - Cu (fF)
+     - Cf (pF)
+     - Cu step (uV)
+     - top-plate switch Ron (kOhm)
+     - switch charge (fC)
+     - one unit's charge (fC)
+   * - tt
+     - 9.78
+     - 32.58
+     - 75.00
+     - 3.82
+     - 4.33
+     - 2.44
+   * - ss_hot
+     - 10.72
+     - 35.85
+     - 74.73
+     - 6.44
+     - 3.61
+     - 2.68
+   * - ff_cold
+     - 8.84
+     - 29.32
+     - 75.33
+     - 2.64
+     - 4.57
+     - 2.21
+
+Cf is five plates of 65.86 um square (4338 um2 each). The Cu step in this table is the capacitor ratio alone. The switch charge (channel charge plus overlap charge at the corner's supply) of one top-plate switch is larger than the unit's own charge Cu Vstep, so the two equal top-plate switches must cancel well. For an assumed 10 % imbalance in how that charge splits, the residual is 13 % to 21 % of one unit's charge per unit and cycle. It scales with the code and leaves the ratio rows alone, but it would raise the ff_cold step to about 91 uV, above the plan's 90 uV margin and still below the specification's 100 uV. The split is not a measured figure, and the transistor-level step bench will give the real one.
+
+Layout of cdac
+--------------
+
+``luabias layout cdac`` draws the kit's cmim and nmosHV PCells into a device library through KLayout and places and routes them with gdstk. The 35 units sit on a pitch of 6.76 um. Each top plate leaves on its own Metal4 wire in the gap to the right of its column and runs up to its switch pair in the row above the array, inside its own p-tap guard ring. The bottom plates leave on Metal5 on the left of each column and run down to one rail per branch, which feeds the driven-plate switches in the row below the array, inside a second guard ring. Top-plate and bottom-plate wires never share a gap. The dummies have both plates joined and tied to VCM.
+
+.. list-table:: cdac layout (``signoff run signoff/integrator.toml``)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - area
+     - 2653 um2 (48.5 um x 54.8 um)
+   * - devices matched in LVS
+     - 95 (35 cap_cmim, 60 sg13_hv_nmos)
+   * - extracted wiring capacitance
+     - 290 fF
+
+Neighbouring top-plate wires in one gap couple by up to 4.7 fF (T11 to T6 and T10 to T3). Both nodes sit at VCM or at SUM, which are a few millivolts apart, so this coupling adds to the parasitic capacitance of T rather than moving charge. The largest coupling from a driven plate to another branch's top plate is 0.23 fF (D3 to T5), about 2 % of a unit, and it acts only while both branches are selected. Each top-plate wire also couples to the driven plate of its own branch, by 0.41 fF for the unit of B0 and by 0.47 fF to 0.87 fF for the units of B3. That coupling adds to Cin, and in the extracted netlist it raises branch 3's capacitance against eight times branch 0's by 2.2 % (branch 2 by 0.9 %). The ratio rows allow 10 %, and the step bench will measure the ratios after extraction.
+
 Layout checks
 -------------
 
