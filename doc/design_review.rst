@@ -81,8 +81,8 @@ Each case below holds for the plan as written. None of the parts it concerns is 
    * - S2
      - The offset charge keeps its sign in both directions, so an up step is Cu (Vstep + Vos) / Cf and a down step Cu (Vstep - Vos) / Cf. With Vos of 1 mV they differ by 0.8 %, and unsorted refresh, which steps up and down between channels, drifts by about 5 steps for every 50 mV travelled up and back.
      - The step bench prints the ratio of down to up steps over the mismatch samples. An unsorted pass starts from RST and counts up and down steps with separately measured step sizes.
-     - Not built yet. Project row integrator down_up_ratio, and the held-voltage error of unsorted refresh in the bias_dac refresh bench, both pending.
+     - Not built yet. Project rows integrator down_up_ratio_low and down_up_ratio_high, and bias_dac unsorted_drift for the held voltages after unsorted refresh, all pending.
    * - S3
      - A change of one target connects all eight channels under RST, so the seven unchanged electrodes are pulled to VCM and recover only when the ramp reaches their codes, up to 0.45 s later at code 1.
      - The all-channel write is used only at power-up. After a target change only the changed channels join, one per cycle, at their new codes.
-     - Not built yet. Refresh bench case of a single target change, pending with bias_dac.
+     - Not built yet. Project row bias_dac target_change (a refresh bench case of one changed target), pending.
