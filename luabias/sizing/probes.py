@@ -42,6 +42,16 @@ def device(instance):
     return f"@n.x{instance}.nsg13_hv_nmos".lower()
 
 
+def switch_lines(name, gate, drain_v, source_v, w_um, l_um):
+    """An sg13_hv_nmos with its drain and source held by their own sources."""
+    device = f"X{name[0].upper()}{name[1:]}"
+    return [
+        f"V{name}_d {name}_d 0 {drain_v:.6g}",
+        f"V{name}_s {name}_s 0 {source_v:.6g}",
+        f"{device} {name}_d {gate} {name}_s 0 sg13_hv_nmos w={w_um:g}u l={l_um:g}u ng=1 m=1",
+    ]
+
+
 def deck(probe, corner):
     vdd = corner.vdd
     lines = [
@@ -59,12 +69,7 @@ def deck(probe, corner):
 
     lines += ["", "* on-resistance with the gate at vdd and 1 mV across", f"Vgate gate 0 {vdd:g}"]
     for switch, w_um, level in probe.switches:
-        size = f"w={w_um:g}u l={probe.length_um:g}u ng=1 m=1"
-        lines += [
-            f"Vr_{switch}_d r_{switch}_d 0 {level + DELTA_V:.6g}",
-            f"Vr_{switch}_s r_{switch}_s 0 {level:.6g}",
-            f"XR_{switch} r_{switch}_d gate r_{switch}_s 0 sg13_hv_nmos {size}",
-        ]
+        lines += switch_lines(f"r_{switch}", "gate", level + DELTA_V, level, w_um, probe.length_um)
 
     lines += [
         "",
@@ -72,12 +77,7 @@ def deck(probe, corner):
         f"Vramp ramp 0 pwl(0 0 {RAMP_S:g} {vdd:g})",
     ]
     for switch, w_um, level in probe.switches:
-        size = f"w={w_um:g}u l={probe.length_um:g}u ng=1 m=1"
-        lines += [
-            f"Vq_{switch}_d q_{switch}_d 0 {level:.6g}",
-            f"Vq_{switch}_s q_{switch}_s 0 {level:.6g}",
-            f"XQ_{switch} q_{switch}_d ramp q_{switch}_s 0 sg13_hv_nmos {size}",
-        ]
+        lines += switch_lines(f"q_{switch}", "ramp", level, level, w_um, probe.length_um)
 
     control = [".control", "op"]
     for switch, _, _ in probe.switches:
