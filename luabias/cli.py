@@ -3,6 +3,7 @@ import subprocess
 import sys
 
 from luabias.errors import LuabiasError
+from luabias.sim import DEFAULT_LIMITS, DEFAULT_SEED
 
 CELLS = ("cdac",)
 
@@ -36,6 +37,20 @@ def command_signoff(args):
         raise LuabiasError(f"signoff run {config} exited with {result.returncode}")
 
 
+def command_sim(args):
+    from luabias.sim import simulate
+    simulate(
+        args.bench,
+        corners=args.corners,
+        mc=args.mc,
+        seed=args.seed,
+        limits=args.limits,
+        benches=args.benches,
+        netlists=args.netlists,
+        build=args.build,
+    )
+
+
 def command_pending(args):
     raise LuabiasError(f"'luabias {args.command}' is not built yet; signoff/pending lists it")
 
@@ -64,10 +79,20 @@ def parser():
     signoff.add_argument("config", choices=("integrator",))
     signoff.set_defaults(run=command_signoff)
 
-    for name in ("sim", "views"):
-        later = commands.add_parser(name, help="not built yet")
-        later.add_argument("rest", nargs="*")
-        later.set_defaults(run=command_pending)
+    sim = commands.add_parser("sim", help="run a bench at corners, with mismatch samples")
+    sim.add_argument("bench", help="the deck benches/BENCH.sp")
+    sim.add_argument("--corners", help="corner names or processes, comma-separated (default: every corner)")
+    sim.add_argument("--mc", type=int, default=0, help="mismatch samples per corner (0: nominal)")
+    sim.add_argument("--seed", type=int, default=DEFAULT_SEED)
+    sim.add_argument("--limits", default=DEFAULT_LIMITS)
+    sim.add_argument("--benches", default="benches")
+    sim.add_argument("--netlists", default="build/netlist")
+    sim.add_argument("--build", default="build")
+    sim.set_defaults(run=command_sim)
+
+    views = commands.add_parser("views", help="not built yet")
+    views.add_argument("rest", nargs="*")
+    views.set_defaults(run=command_pending)
     return top
 
 

@@ -1,0 +1,645 @@
+import json
+import math
+import os
+import re
+import shlex
+import shutil
+import statistics
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from luabias import kit as kits
+from luabias import ngspice
+from luabias.errors import LuabiasError
+from luabias.files import read_table
+
+DEFAULT_SEED = 11
+DEFAULT_LIMITS = "signoff/integrator.limits.toml"
+MAX_SAMPLES = 1000
+MAX_SEED = 2**31 - 1
+
+# signoff allows a run 30 minutes, and one process here runs every sample of a corner
+SAMPLE_TIMEOUT_S = 1800
+
+MARKER = "luabias_sample"
+DECK = "run.sp"
+LOG = "run.log"
+
+NAME = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_.-]*")
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+PARAM_VALUE = re.compile(r"[-+]?[0-9A-Za-z_.]+")
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)((?:\s+[A-Za-z]+\s*=\s*\S+)*)\s*$")
+ASSIGNMENT = re.compile(r"^\s*[A-Za-z_][\w.+-]*\s*=")
+MARKER_LINE = re.compile(rf"^\s*{MARKER}\s*=\s*(\d+)\s*$")
+
+# ngspice prints "meas ... failed!" without the word error
+FAILED = re.compile(r"\bfailed\b", re.I)
+
+MODEL_DIRECTIVES = {".lib", ".include", ".inc", ".temp"}
+SEED_COMMANDS = {"setseed", "mc_source", "quit", "exit"}
+
+# reset and alterparam parse the circuit again, which draws new mismatch inside a sample
+REPARSE_COMMANDS = {"reset", "alterparam"}
+
+
+@dataclass(frozen=True)
+class Bench:
+    name: str
+    path: Path
+    title: str
+    body: tuple
+    control: tuple
+    defined: frozenset
+    cells: tuple
+    params: frozenset
+
+
+@dataclass(frozen=True)
+class Netlist:
+    path: Path
+    defined: frozenset
+    cells: tuple
+
+
+@dataclass(frozen=True)
+class Plan:
+    bench: Bench
+    corners: tuple
+    params: dict
+    includes: tuple
+    mc: int
+    seed: int
+    limits: Path
+    build: Path
+    command: str
+
+    @property
+    def samples(self):
+        return max(self.mc, 1)
+
+    @property
+    def mismatch(self):
+        return self.mc > 0
+
+    def folder(self, corner=None):
+        folder = self.build / "sim" / self.bench.name
+        return folder / corner.name if corner else folder
+
+
+# deck text
+
+def logical_lines(lines, first=1):
+    """The (line number, text) pairs of a deck, with continuations joined and comments dropped."""
+    joined = []
+    for number, line in enumerate(lines, start=first):
+        text = re.split(r";|\s\$\s|//", line, maxsplit=1)[0].rstrip()
+        if not text.strip() or text.lstrip().startswith("*"):
+            continue
+        if text.lstrip().startswith("+") and joined:
+            joined[-1][1] += " " + text.lstrip()[1:]
+        else:
+            joined.append([number, text.strip()])
+    return [(number, text) for number, text in joined]
+
+
+def first_word(text):
+    return text.split()[0].lower() if text.split() else ""
+
+
+def instance_cell(text):
+    flat = re.sub(r"\{[^}]*\}|'[^']*'|\"[^\"]*\"", "0", text)
+    flat = re.sub(r"\s*=\s*", "=", flat)
+    names = []
+    for token in flat.split()[1:]:
+        if "=" in token or token.lower() == "params:":
+            break
+        names.append(token)
+    return names[-1].lower() if len(names) >= 2 else None
+
+
+def scan(lines, where, first=1):
+    """Subcircuits defined and instantiated, and .param names, with model lines refused."""
+    defined, cells, params = set(), [], set()
+    for number, text in logical_lines(lines, first):
+        word = first_word(text)
+        if word in MODEL_DIRECTIVES:
+            raise LuabiasError(
+                f"{where}:{number}: {word} is not allowed, because luabias sim and signoff supply models and temperature"
+            )
+        if word == ".subckt" and len(text.split()) > 1:
+            defined.add(text.split()[1].lower())
+        elif word.startswith(".param"):
+            params.update(name.lower() for name in re.findall(r"([A-Za-z_]\w*)\s*=", text))
+        elif word.startswith(".option") and re.search(r"\b(seed|temp)\s*=", text, re.I):
+            raise LuabiasError(f"{where}:{number}: seed and temperature are supplied by luabias sim and signoff")
+        elif word.startswith("x"):
+            cell = instance_cell(text)
+            if cell is None:
+                raise LuabiasError(f"{where}:{number}: cannot read the subcircuit of {text.split()[0]}")
+            if cell not in cells:
+                cells.append(cell)
+    return defined, cells, params
+
+
+def read_bench(name, benches):
+    if not NAME.fullmatch(name):
+        raise LuabiasError(f"bench name {name!r} is not a plain name")
+    path = Path(benches) / f"{name}.sp"
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise LuabiasError(f"no bench {path}") from None
+    except (OSError, UnicodeDecodeError) as problem:
+        raise LuabiasError(f"cannot read {path}: {problem}") from None
+    if not lines or not lines[0].strip():
+        raise LuabiasError(f"{path}: the first line must be the title")
+
+    body, control, inside = [], None, False
+    for number, line in enumerate(lines[1:], start=2):
+        word = first_word(line)
+        if inside:
+            if word == ".endc":
+                inside = False
+            else:
+                control.append(line)
+            continue
+        if word == ".control":
+            if control is not None:
+                raise LuabiasError(f"{path}:{number}: a second .control section")
+            control, inside = [], True
+            continue
+        if word == ".end":
+            break
+        body.append(line)
+    if inside:
+        raise LuabiasError(f"{path}: .control has no .endc")
+    if control is None:
+        raise LuabiasError(f"{path}: no .control section, so the bench prints no figure")
+
+    defined, cells, params = scan(body, path, first=2)
+    if "vdd" in params:
+        raise LuabiasError(f"{path}: .param vdd is not allowed, because the corner supplies vdd")
+    for _, text in logical_lines(control):
+        word = first_word(text)
+        seed_set = word == "set" and re.search(r"\brndseed\b", text, re.I)
+        if word in SEED_COMMANDS or seed_set or MARKER in text.lower():
+            raise LuabiasError(f"{path}: .control line '{text}' is not allowed, because luabias sim runs the samples")
+
+    return Bench(
+        name=name,
+        path=path,
+        title=lines[0],
+        body=tuple(body),
+        control=tuple(control),
+        defined=frozenset(defined),
+        cells=tuple(cell for cell in cells if cell not in defined),
+        params=frozenset(params),
+    )
+
+
+def read_netlist(path, cell):
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as problem:
+        raise LuabiasError(f"cannot read {path}: {problem}") from None
+    defined, cells, _ = scan(lines, path)
+    if cell not in defined:
+        raise LuabiasError(f"{path} has no .subckt {cell}")
+    return Netlist(path=path, defined=frozenset(defined), cells=tuple(c for c in cells if c not in defined))
+
+
+@lru_cache(maxsize=None)
+def kit_devices(sections, kit=kits.KIT):
+    folder = kits.models(kit)
+    names = set()
+    for library, section in sections:
+        try:
+            text = (folder / library).read_text()
+        except OSError as problem:
+            raise LuabiasError(f"cannot read {folder / library}: {problem.strerror}") from None
+        block = re.search(
+            rf"^\s*\.lib\s+{re.escape(section)}\s*$(.*?)^\s*\.endl\b", text, re.I | re.M | re.S
+        )
+        if not block:
+            raise LuabiasError(f"the kit's {library} has no section {section}")
+        for include in re.findall(r"^\s*\.include\s+(\S+)", block.group(1), re.I | re.M):
+            path = folder / include.strip("'\"")
+            try:
+                names.update(name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(), re.I | re.M))
+            except OSError as problem:
+                raise LuabiasError(f"cannot read {path}: {problem.strerror}") from None
+    return frozenset(names)
+
+
+def cell_netlists(bench, netlists, devices):
+    """The netlists of every cell that the bench needs, found recursively, in order of discovery."""
+    netlists = Path(netlists)
+    found = {}
+    queue = [(cell, bench.path) for cell in bench.cells]
+    while queue:
+        cell, user = queue.pop(0)
+        if cell in devices or cell in found or cell in bench.defined:
+            continue
+        path = netlists / f"{cell}.spice"
+        if not path.is_file():
+            raise LuabiasError(
+                f"{user} instantiates {cell}, which is not a kit device and has no netlist {path}; "
+                "run luabias size first"
+            )
+        netlist = read_netlist(path, cell)
+        found[cell] = netlist
+        for name in netlist.defined:
+            found.setdefault(name, netlist)
+        queue.extend((name, path) for name in netlist.cells)
+    unique = []
+    for netlist in found.values():
+        if netlist.path not in unique:
+            unique.append(netlist.path)
+    return tuple(unique)
+
+
+# corners
+
+def corner_params(limits):
+    table = read_table(limits, "TOML")
+    params = {}
+    for entry in table.get("corner", []):
+        if not isinstance(entry, dict) or "name" not in entry:
+            continue
+        given = entry.get("params", {})
+        where = f"{limits}: corner {entry['name']}"
+        if not isinstance(given, dict):
+            raise LuabiasError(f"{where}: params must be a table")
+        values = {}
+        for key, value in given.items():
+            if not IDENTIFIER.fullmatch(key) or key.lower() == "vdd":
+                raise LuabiasError(f"{where}: parameter name {key!r} is not allowed")
+            if isinstance(value, bool) or not isinstance(value, (int, float, str)):
+                raise LuabiasError(f"{where}: parameter {key} must be a number or a SPICE value")
+            if isinstance(value, str) and not PARAM_VALUE.fullmatch(value):
+                raise LuabiasError(f"{where}: parameter {key} = {value!r} is not a SPICE value")
+            if isinstance(value, float) and not math.isfinite(value):
+                raise LuabiasError(f"{where}: parameter {key} is not finite")
+            values[key] = value if isinstance(value, str) else repr(value)
+        params[entry["name"]] = values
+    return params
+
+
+def pick_corners(text, corners, limits):
+    if text is None:
+        return tuple(corners)
+    names = [part.strip() for part in text.split(",")]
+    if not all(names):
+        raise LuabiasError(f"--corners {text!r} has an empty name")
+    known = ", ".join(corner.name for corner in corners)
+    chosen = []
+    for name in names:
+        matches = [corner for corner in corners if corner.name == name]
+        if not matches:
+            matches = [corner for corner in corners if corner.process == name]
+        if len(matches) > 1:
+            raise LuabiasError(f"process {name} names {len(matches)} corners in {limits}; give one of {known}")
+        if not matches:
+            raise LuabiasError(f"unknown corner {name}; {limits} has {known}")
+        if matches[0] in chosen:
+            raise LuabiasError(f"corner {matches[0].name} is given twice")
+        if not NAME.fullmatch(matches[0].name):
+            raise LuabiasError(f"corner name {matches[0].name!r} in {limits} cannot name a run folder")
+        chosen.append(matches[0])
+    return tuple(chosen)
+
+
+def plan(
+    bench,
+    corners=None,
+    mc=0,
+    seed=DEFAULT_SEED,
+    limits=DEFAULT_LIMITS,
+    benches="benches",
+    netlists="build/netlist",
+    build="build",
+    command=None,
+):
+    """Check every input and return what to run; nothing is written here."""
+    if isinstance(mc, bool) or not isinstance(mc, int) or not 0 <= mc <= MAX_SAMPLES:
+        raise LuabiasError(f"--mc must be a whole number from 0 to {MAX_SAMPLES}, not {mc}")
+    if isinstance(seed, bool) or not isinstance(seed, int) or not 1 <= seed <= MAX_SEED:
+        raise LuabiasError(f"--seed must be a whole number from 1 to {MAX_SEED}, not {seed}")
+
+    read = read_bench(bench, benches)
+    if mc:
+        for _, text in logical_lines(read.control):
+            if first_word(text) in REPARSE_COMMANDS:
+                raise LuabiasError(
+                    f"{read.path}: '{text}' parses the circuit again and draws new mismatch, so it cannot run with --mc"
+                )
+
+    limits = Path(limits)
+    known = kits.load_corners(limits)
+    chosen = pick_corners(corners, known, limits)
+    params = corner_params(limits)
+    for corner in chosen:
+        corner.model_lines(mismatch=mc > 0)
+        clash = sorted(read.params & {key.lower() for key in params.get(corner.name, {})})
+        if clash:
+            raise LuabiasError(f"{read.path}: .param {clash[0]} is also set by corner {corner.name} in {limits}")
+
+    sections = tuple(corner.section(kind, mc > 0) for corner in chosen for kind in kits.LIBRARIES)
+    includes = cell_netlists(read, netlists, kit_devices(tuple(sorted(set(sections)))))
+    kits.spiceinit()
+
+    if command is None:
+        command = shlex.join(
+            ["luabias", "sim", bench, "--corners", ",".join(corner.name for corner in chosen),
+             "--mc", str(mc), "--seed", str(seed), "--limits", str(limits),
+             "--benches", str(benches), "--netlists", str(netlists), "--build", str(build)]
+        )
+    return Plan(
+        bench=read,
+        corners=chosen,
+        params={corner.name: params.get(corner.name, {}) for corner in chosen},
+        includes=tuple(path.resolve() for path in includes),
+        mc=mc,
+        seed=seed,
+        limits=limits,
+        build=Path(build),
+        command=command,
+    )
+
+
+# run decks
+
+def netlist_lines(plan, corner):
+    lines = [plan.bench.title, f".param vdd={corner.vdd!r}"]
+    lines += [f".param {key}={value}" for key, value in plan.params[corner.name].items()]
+    lines.append(f".temp {corner.temp:g}")
+    lines += corner.model_lines(mismatch=plan.mismatch)
+    for path in plan.includes:
+        lines.append(f'.include "{path}"' if re.search(r"\s", str(path)) else f".include {path}")
+    return lines + list(plan.bench.body)
+
+
+def control_lines(plan):
+    # ngspice 45 draws the first parse without regard to rndseed, so every sample gets its own mc_source after setseed
+    lines = [".control", f"setseed {plan.seed}"]
+    for sample in range(1, plan.samples + 1):
+        if plan.mismatch:
+            if sample > 1:
+                lines.append("destroy all")
+            lines.append("mc_source")
+        lines += plan.bench.control
+        lines.append(f"echo {MARKER} = {sample}")
+    return lines + [".endc"]
+
+
+def compose(plan, corner):
+    return "\n".join(netlist_lines(plan, corner) + control_lines(plan) + [".end"]) + "\n"
+
+
+def run_ngspice(text, folder, seed, timeout, variables, program):
+    """Run one deck in a fresh folder; return the exit status, the log and the console output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kits.place_spiceinit(folder, extra=["set num_threads=1", f"set rndseed={seed}"])
+    (folder / DECK).write_text(text)
+
+    # -o keeps ngspice's output and its warnings in one file, in order, so each line falls into its sample
+    try:
+        result = subprocess.run(
+            [program, "-b", "-o", LOG, DECK],
+            cwd=folder,
+            env=variables,
+            capture_output=True,
+            text=True,
+            errors="replace",
+            timeout=timeout,
+            stdin=subprocess.DEVNULL,
+        )
+    except subprocess.TimeoutExpired:
+        raise LuabiasError(f"ngspice did not finish within {timeout:g} s") from None
+    except OSError as problem:
+        raise LuabiasError(f"cannot start ngspice ({problem.strerror})") from None
+
+    log_path = folder / LOG
+    log = log_path.read_text(errors="replace") if log_path.is_file() else ""
+    return result.returncode, log, result.stdout + result.stderr
+
+
+class SampleError(LuabiasError):
+    def __init__(self, sample, message):
+        super().__init__(message)
+        self.sample = sample
+
+
+def trouble(lines, title):
+    # ngspice echoes the title in lower case, and a title may well say "error amplifier"
+    echo = f"circuit: {title.strip()}".lower()
+    return [
+        line.strip()
+        for line in lines
+        if line.strip().lower() != echo and (ngspice.trouble(line) or FAILED.search(line))
+    ]
+
+
+def sample_figures(lines, sample):
+    """The figures of one sample; a name printed several times, as by meas in a loop, keeps a list."""
+    figures = {}
+    for line in lines:
+        match = FIGURE.match(line)
+        if not match:
+            if ASSIGNMENT.match(line):
+                raise SampleError(sample, f"cannot read the line '{line.strip()}'")
+            continue
+        name, raw = match.group(1).lower(), match.group(2)
+        try:
+            value = float(raw)
+        except ValueError:
+            raise SampleError(sample, f"figure {name} = {raw} is not a number") from None
+        if not math.isfinite(value):
+            raise SampleError(sample, f"figure {name} = {raw} is not finite")
+        figures.setdefault(name, []).append(value)
+    return {name: values[0] if len(values) == 1 else values for name, values in figures.items()}
+
+
+def values_of(figure):
+    return figure if isinstance(figure, list) else [figure]
+
+
+def read_samples(status, log, console, samples, title):
+    """Split the log at the sample markers and return the figures of each sample."""
+    segments = [[]]
+    for line in log.splitlines():
+        match = MARKER_LINE.match(line)
+        if not match:
+            segments[-1].append(line)
+            continue
+        if int(match.group(1)) != len(segments):
+            raise SampleError(None, f"sample marker '{line.strip()}' is out of order")
+        segments.append([])
+    done = len(segments) - 1
+
+    for index, segment in enumerate(segments):
+        lines = trouble(segment, title)
+        if lines:
+            sample = index + 1 if index < samples else None
+            raise SampleError(sample, f"ngspice reported: {lines[0]}")
+    lines = trouble(console.splitlines(), title)
+    if lines:
+        raise SampleError(None, f"ngspice reported: {lines[0]}")
+    if status:
+        raise SampleError(min(done + 1, samples), f"ngspice failed with exit status {status}")
+    if done != samples:
+        raise SampleError(None, f"ngspice finished {done} of {samples} samples")
+
+    results = [sample_figures(segment, index + 1) for index, segment in enumerate(segments[:samples])]
+    names = list(results[0])
+    if not names:
+        raise SampleError(1, "ngspice printed no figure (name = number)")
+    for index, figures in enumerate(results[1:], start=2):
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise SampleError(index, f"no figure {missing[0]}, which sample 1 printed")
+        extra = [name for name in figures if name not in names]
+        if extra:
+            raise SampleError(index, f"figure {extra[0]}, which sample 1 did not print")
+    if segments[samples] and any(FIGURE.match(line) for line in segments[samples]):
+        raise SampleError(None, "ngspice printed figures after the last sample")
+    return results
+
+
+def summarize(results):
+    summary = {}
+    for name in results[0]:
+        values = [value for figures in results for value in values_of(figures[name])]
+        summary[name] = {
+            "mean": statistics.fmean(values),
+            "sigma": statistics.stdev(values) if len(values) > 1 else None,
+            "min": min(values),
+            "max": max(values),
+        }
+    return summary
+
+
+def run_corner(plan, corner, text, timeout, variables, program):
+    where = f"corner {corner.name}"
+    try:
+        status, log, console = run_ngspice(text, plan.folder(corner), plan.seed, timeout, variables, program)
+        return read_samples(status, log, console, plan.samples, plan.bench.title)
+    except SampleError as error:
+        if error.sample is not None and plan.mismatch:
+            where += f", sample {error.sample} of {plan.samples}"
+        raise LuabiasError(f"{where}: {error} (see {plan.folder(corner) / LOG})") from None
+    except LuabiasError as error:
+        raise LuabiasError(f"{where}: {error}") from None
+    except OSError as problem:
+        raise LuabiasError(f"{where}: cannot write {problem.filename}: {problem.strerror}") from None
+
+
+def shown(figure):
+    if not isinstance(figure, list):
+        return f"{figure:.6g}"
+    return f"{min(figure):.6g} to {max(figure):.6g} ({len(figure)} values)"
+
+
+def table(plan, results):
+    names = list(results[plan.corners[0].name][0])
+    if plan.mismatch:
+        header = ["figure", "corner", "mean", "sigma", "min", "max"]
+        rows = []
+        for name in names:
+            for corner in plan.corners:
+                stats = summarize(results[corner.name])[name]
+                sigma = "-" if stats["sigma"] is None else f"{stats['sigma']:.6g}"
+                rows.append([name, corner.name, f"{stats['mean']:.6g}", sigma, f"{stats['min']:.6g}", f"{stats['max']:.6g}"])
+    else:
+        header = ["figure"] + [corner.name for corner in plan.corners]
+        rows = [[name] + [shown(results[corner.name][0][name]) for corner in plan.corners] for name in names]
+    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
+    lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in [header] + rows]
+    return "\n".join(lines)
+
+
+def write_results(plan, results):
+    path = plan.folder() / "results.json"
+    report = {
+        "bench": plan.bench.name,
+        "deck": str(plan.bench.path),
+        "command": plan.command,
+        "seed": plan.seed,
+        "mc": plan.mc,
+        "limits": str(plan.limits),
+        "corners": {
+            corner.name: {
+                "process": corner.process,
+                "vdd": corner.vdd,
+                "temp": corner.temp,
+                "cap": corner.cap,
+                "res": corner.res,
+                "params": plan.params[corner.name],
+                "folder": str(plan.folder(corner)),
+                "samples": results[corner.name],
+                "summary": summarize(results[corner.name]),
+            }
+            for corner in plan.corners
+        },
+    }
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(report, indent=2) + "\n")
+    os.replace(partial, path)
+    return path
+
+
+def execute(plan, timeout=None, base_environment=None):
+    """Run every corner in parallel and write results.json when all of them succeeded."""
+    variables = ngspice.environment(base=base_environment)
+    program = ngspice.executable(variables)
+    decks = {corner.name: compose(plan, corner) for corner in plan.corners}
+    if timeout is None:
+        timeout = SAMPLE_TIMEOUT_S * plan.samples
+
+    # old results go first, so that a failed run never leaves them looking current
+    folder = plan.folder()
+    try:
+        (folder / "results.json").unlink(missing_ok=True)
+        for corner in plan.corners:
+            if plan.folder(corner).exists():
+                shutil.rmtree(plan.folder(corner))
+    except OSError as problem:
+        raise LuabiasError(f"cannot clear {problem.filename}: {problem.strerror}") from None
+
+    with ThreadPoolExecutor(max_workers=len(plan.corners)) as pool:
+        jobs = {
+            corner.name: pool.submit(run_corner, plan, corner, decks[corner.name], timeout, variables, program)
+            for corner in plan.corners
+        }
+        results, problems = {}, []
+        for name, job in jobs.items():
+            try:
+                results[name] = job.result()
+            except LuabiasError as error:
+                problems.append(str(error))
+    if results:
+        reference, expected = next(iter(results.items()))
+        for name, samples in results.items():
+            if set(samples[0]) != set(expected[0]):
+                problems.append(f"corner {name} printed {', '.join(samples[0])}, unlike corner {reference}")
+    if problems:
+        raise LuabiasError("; ".join(problems) + f"; no results written to {folder / 'results.json'}")
+    try:
+        return results, write_results(plan, results)
+    except OSError as problem:
+        raise LuabiasError(f"cannot write {problem.filename}: {problem.strerror}") from None
+
+
+def simulate(bench, timeout=None, base_environment=None, **options):
+    started = time.monotonic()
+    checked = plan(bench, **options)
+    results, path = execute(checked, timeout, base_environment)
+    print(table(checked, results))
+    print(f"wrote {path} ({time.monotonic() - started:.1f} s)")
+    return results
