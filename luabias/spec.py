@@ -4,10 +4,11 @@ from luabias.errors import LuabiasError
 from luabias.files import read_table
 
 POSITIVE = "positive"
+ASCENDING = "ascending"
 FRACTION = "fraction"
 BELOW_ONE = "below one"
 
-KINDS = {str: "a string", int: "an integer", float: "a number"}
+KINDS = {str: "a string", int: "an integer", float: "a number", list: "a list of numbers"}
 
 # dotted key, type, rule
 KEYS = [
@@ -31,6 +32,13 @@ KEYS = [
     ("switch.settle_fraction", float, FRACTION),
     ("switch.settle_error", float, BELOW_ONE),
     ("switch.split_imbalance", float, FRACTION),
+    ("gmid.width_um", float, POSITIVE),
+    ("gmid.nmos_lengths_um", list, ASCENDING),
+    ("gmid.pmos_lengths_um", list, ASCENDING),
+    ("gmid.vgs_step", float, POSITIVE),
+    ("gmid.vds_step", float, POSITIVE),
+    ("gmid.vsb_step", float, POSITIVE),
+    ("gmid.vmax", float, POSITIVE),
 ]
 
 
@@ -68,6 +76,8 @@ def lookup(table, key):
 
 
 def checked(name, key, value, kind, rule):
+    if kind is list:
+        return checked_list(name, key, value, rule)
     if kind is float and isinstance(value, int) and not isinstance(value, bool):
         value = float(value)
     if isinstance(value, bool) or not isinstance(value, kind):
@@ -79,6 +89,15 @@ def checked(name, key, value, kind, rule):
     if rule == BELOW_ONE and not 0 < value < 1:
         raise LuabiasError(f"{name}: {key} must lie between 0 and 1, not {value}")
     return value
+
+
+def checked_list(name, key, value, rule):
+    if not isinstance(value, list) or not value:
+        raise LuabiasError(f"{name}: {key} must be {KINDS[list]}, not {value!r}")
+    numbers = [checked(name, key, item, float, POSITIVE) for item in value]
+    if rule == ASCENDING and any(later <= earlier for earlier, later in zip(numbers, numbers[1:])):
+        raise LuabiasError(f"{name}: {key} must rise from one entry to the next, not {value}")
+    return tuple(numbers)
 
 
 def load(path):
