@@ -180,3 +180,22 @@ def corner_from(entry, path, index, kit):
             raise LuabiasError(f"{where}: {key} must be one of {', '.join(SIDE_CORNERS)}")
     corner.model_lines(kit=kit)
     return corner
+
+
+MISMATCH_LIBRARY = "sg13g2_moshv_mismatch.lib"
+
+
+def mos_mismatch(kit=KIT):
+    """Threshold mismatch of one sg13_hv device, in mV um (sigma times the square root of the gate area)."""
+    path = models(kit) / MISMATCH_LIBRARY
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise LuabiasError(f"cannot read {path}: {problem.strerror}") from None
+    found = {}
+    for device in ("nmos", "pmos"):
+        match = re.search(rf"^\s*\.param\s+sg13g2_hv_{device}_delvto_mm\s*=\s*(\S+)", text, re.I | re.M)
+        if not match:
+            raise LuabiasError(f"{path} has no sg13g2_hv_{device}_delvto_mm")
+        found[device] = number(match.group(1)) * 1e3
+    return found

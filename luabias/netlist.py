@@ -49,3 +49,11 @@ def write_cdac(sizes, path, generator):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+def write_cell(template, context, path, generator):
+    text = render(template, dict(context, generator=generator))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

@@ -6,8 +6,9 @@ from pathlib import Path
 
 from luabias import kit as kits
 from luabias.errors import LuabiasError
-from luabias.netlist import BRANCH_UNITS, write_cdac
-from luabias.sizing import capacitors, switches
+from luabias import gmid
+from luabias.netlist import BRANCH_UNITS, write_cdac, write_cell
+from luabias.sizing import amplifier, capacitors, resistors, switches
 from luabias.sizing.probes import Bench, Probe
 from luabias.spec import load
 
@@ -157,6 +158,7 @@ def design(spec, corners, bench, kit, generator):
             "plate_c_pf": {name: round6(value * 1e12) for name, value in plate.items()},
             "c_pf": {name: round6(value * 1e12) for name, value in cf.items()},
         },
+        "mim": {"area_f_per_um2": area_density, "perimeter_f_per_um": perimeter_density},
         "step_uv": {name: round6(value) for name, value in steps.items()},
         "switch_top": {
             "w_um": width,
@@ -228,26 +230,92 @@ def table(sizes):
             f"{residual['unit_charge_fc'][name]:>8.3f}"
             f"{figures['per_unit_fraction']:>8.1%}{figures['all_units_fraction']:>8.0%}"
         )
+    if "amplifier" in sizes:
+        lines += ["", *amplifier_table(sizes["amplifier"], sizes["typical_corner"])]
     return "\n".join(lines)
+
+
+AMPLIFIER_ROWS = (
+    ("pair", "input pair, one of two a side"),
+    ("load", "mirror load"),
+    ("out_n", "output NMOS"),
+    ("out_p", "output PMOS"),
+    ("float_n", "floating NMOS"),
+    ("float_p", "floating PMOS"),
+    ("unit_n", "NMOS bias unit"),
+    ("unit_p", "PMOS bias unit"),
+)
+
+
+def amplifier_table(amp, typical):
+    lines = [
+        f"amplifier at {typical}: gm1 {amp['gm1_us']:.2f} uS, Cm {amp['cm_pf']:.2f} pF, Rz {amp['rz_kohm']:.2f} kOhm, "
+        f"output gm {amp['gm_out_us']:.0f} uS at {amp['quiescent_ua']:.0f} uA, feedback factor {amp['beta']:.3f}",
+        f"bias core {amp['core_ua']:.2f} uA with {amp['core_ohm'] / 1e3:.1f} kOhm, "
+        f"predicted supply {amp['supply_ua']:.1f} uA, gain {amp['gain_db']:.0f} dB",
+        "offset sigma (mV): "
+        + ", ".join(f"{name} {value:.2f}" for name, value in amp["offset_sigma_mv"].items()),
+        "predicted loop: "
+        + ", ".join(f"{load} {figures['ugb_khz']:.0f} kHz {figures['pm_deg']:.0f} deg" for load, figures in amp["loop"].items()),
+        "",
+        f"{'device':<32}{'W um':>8}{'L um':>7}{'ng':>4}{'stack':>6}{'ID uA':>8}{'gm/ID':>7}{'VGS V':>7}",
+    ]
+    for name, label in AMPLIFIER_ROWS:
+        device = amp["devices"][name]
+        lines.append(
+            f"{label:<32}{device['w_total_um']:>8.2f}{device['l_um']:>7.2f}{device['fingers']:>4}{device['series']:>6}"
+            f"{device['id_ua']:>8.2f}{device['gm_id']:>7.1f}{device['vgs_v']:>7.3f}"
+        )
+    return lines
+
+
+def size_amplifier(spec, corners, sizes, build, runs, kit):
+    typical = typical_corner(corners)
+    grid = gmid.Grid.from_spec(spec)
+    tables = gmid.tables(corners, grid, build=Path(build), kit=kit)
+    width = spec["amplifier.rppd_w_um"]
+    minimum = kits.tech_value("rppd_minW", kit) * 1e6
+    if width < minimum * (1 - 1e-9):
+        raise LuabiasError(f"{spec.path}: amplifier.rppd_w_um {width:g} is below the kit's rppd_minW {minimum:g} um")
+    resistor = resistors.probe(typical, width, Path(runs) / "rppd", kit)
+    resistor.update({"w_um": width, "min_l_um": kits.tech_value("rppd_minL", kit) * 1e6})
+    cdac = {
+        "cf_f": sizes["cf"]["c_pf"][typical.name] * 1e-12,
+        "cin_f": spec.units * sizes["cu"]["c_ff"][typical.name] * 1e-15,
+    }
+    densities = (sizes["mim"]["area_f_per_um2"], sizes["mim"]["perimeter_f_per_um"])
+    max_finger = {device: kits.tech_value(f"{device}HV_maxW", kit) * 1e6 for device in ("nmos", "pmos")}
+    result = amplifier.design(spec, tables, typical, cdac, densities, resistor, kits.mos_mismatch(kit), max_finger)
+    result["rppd"] = {key: round6(value) for key, value in resistor.items()}
+    return result
+
+
+CELL_TEMPLATES = {"ota": "ota.spice.j2", "bias": "bias.spice.j2"}
 
 
 def write(sizes, build, generator):
     build = Path(build)
     sizes_path = build / "sizes.json"
-    netlist_path = build / "netlist" / "cdac.spice"
+    netlists = build / "netlist"
+    targets = {"cdac": netlists / "cdac.spice"}
+    targets.update({cell: netlists / f"{cell}.spice" for cell in CELL_TEMPLATES})
 
-    # both files are finished beside their targets before either is replaced
+    # every file is finished beside its target before any is replaced
+    temporaries = {cell: path.parent / f".{path.name}.tmp" for cell, path in targets.items()}
     sizes_temporary = build / ".sizes.json.tmp"
-    netlist_temporary = netlist_path.parent / ".cdac.spice.tmp"
     try:
-        write_cdac(sizes, netlist_temporary, generator)
+        write_cdac(sizes, temporaries["cdac"], generator)
+        for cell, template in CELL_TEMPLATES.items():
+            write_cell(template, sizes["amplifier"]["netlists"][cell], temporaries[cell], generator)
         sizes_temporary.write_text(json.dumps(sizes, indent=2) + "\n")
-        os.replace(netlist_temporary, netlist_path)
+        for cell, path in targets.items():
+            os.replace(temporaries[cell], path)
         os.replace(sizes_temporary, sizes_path)
     finally:
         sizes_temporary.unlink(missing_ok=True)
-        netlist_temporary.unlink(missing_ok=True)
-    return sizes_path, netlist_path
+        for temporary in temporaries.values():
+            temporary.unlink(missing_ok=True)
+    return sizes_path, netlists
 
 
 def size(spec_path, build="build"):
@@ -260,8 +328,9 @@ def size(spec_path, build="build"):
 
     with tempfile.TemporaryDirectory(prefix="luabias-size-") as runs:
         sizes = design(spec, corners, Bench(corners, runs, kit), kit, generator)
+        sizes["amplifier"] = size_amplifier(spec, corners, sizes, build, runs, kit)
 
     sizes_path, netlist_path = write(sizes, build, generator)
     print(table(sizes))
-    print(f"\nwrote {sizes_path} and {netlist_path}")
+    print(f"\nwrote {sizes_path} and the netlists in {netlist_path}")
     return sizes
