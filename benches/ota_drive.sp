@@ -6,6 +6,9 @@ xbias vdd 0 pb nb bias
 xdut vdd 0 inp inn out pb nb ota
 vout out 0 1.65
 
+* starting values for the operating point
+.nodeset v(pb)=2.2 v(nb)=0.9
+
 .control
 let currents = vector(2)
 alter vdiff dc = 0.05

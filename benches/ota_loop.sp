@@ -8,7 +8,8 @@ cl out 0 150p
 * feedback network: Cf from the loop break to SUM, input and SUM parasitics to VCM
 cf fb inn 32.6p
 cs inn inp 0.3p
-rdc fb inn 1e10
+* dc path of SUM, an open circuit at every frequency of the sweep
+ldc fb inn 1e12
 
 * dc loop holds OUT at mid-scale through lbig; the ac test signal enters at fb
 vlevel level 0 -1.25
