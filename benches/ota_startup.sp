@@ -10,6 +10,9 @@ cl out 0 150p
 .nodeset v(out)=0.4 v(pb)=2.2 v(nb)=0.9
 .ic v(out)=0 v(pb)=0 v(nb)=0
 
+* the core snaps on within nanoseconds; the trapezoidal rule lost the step there in one mismatch sample
+.options method=gear
+
 .control
 let reference = vector(2)
 op

@@ -6,6 +6,7 @@ luabias sizes, draws and signs off an integrator-based switched-capacitor bias D
 .. toctree::
    :maxdepth: 1
 
+   amplifier
    design_review
 
 Integrator
