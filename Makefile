@@ -7,7 +7,7 @@ SOURCES := $(wildcard luabias/*.py luabias/*/*.py templates/*)
 
 .PHONY: all install test signoff clean
 
-all: build/gds/cdac.gds
+all: build/gds/cdac.gds build/gds/ota.gds build/gds/bias.gds
 
 install: $(VENV)/.installed
 
@@ -22,6 +22,9 @@ build/sizes.json: $(SPEC) signoff/integrator.limits.toml $(SOURCES) | install
 
 build/gds/cdac.gds: build/sizes.json $(SOURCES) | install
 	$(LUABIAS) layout cdac
+
+build/gds/ota.gds build/gds/bias.gds: build/gds/%.gds: build/sizes.json $(SOURCES) | install
+	$(LUABIAS) layout $*
 
 test: all
 	$(PY) -m pytest -q

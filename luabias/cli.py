@@ -5,7 +5,10 @@ import sys
 from luabias.errors import LuabiasError
 from luabias.sim import DEFAULT_LIMITS, DEFAULT_SEED
 
-CELLS = ("cdac",)
+CELLS = ("cdac", "ota", "bias")
+
+# cells with layout checks of their own
+CHECKED = ("cdac",)
 
 
 def command_size(args):
@@ -18,7 +21,8 @@ def command_layout(args):
     from luabias.checks import check_cell
     gds = draw(args.cell, build=args.build)
     print(f"wrote {gds}")
-    check_cell(args.cell, gds)
+    if args.cell in CHECKED:
+        check_cell(args.cell, gds)
 
 
 def command_check(args):
@@ -70,7 +74,7 @@ def parser():
     layout.set_defaults(run=command_layout)
 
     check = commands.add_parser("check", help="run the layout checks on a drawn cell")
-    check.add_argument("cell", choices=CELLS)
+    check.add_argument("cell", choices=CHECKED)
     check.add_argument("--gds", help="the GDS to check (default: the built one)")
     check.add_argument("--build", default="build")
     check.set_defaults(run=command_check)

@@ -5,7 +5,7 @@ from luabias.errors import LuabiasError
 from luabias.files import read_table
 from luabias.kit import tech_value
 
-CELLS = ("cdac",)
+CELLS = ("cdac", "ota", "bias")
 
 
 def gds_path(cell, build="build"):
@@ -87,15 +87,20 @@ def load_sizes(path):
 def draw(cell, build="build"):
     if cell not in CELLS:
         raise LuabiasError(f"no layout for cell '{cell}'")
-    from luabias.layout.cdac import draw_cdac
-    from luabias.layout.devices import build_devices
-
-    sizes = load_sizes(sizes_path(build))
     path = gds_path(cell, build)
     # a failed run must not leave an older layout behind for signoff to judge
     path.unlink(missing_ok=True)
-    devices = build_devices(sizes, build)
-    library = draw_cdac(sizes, devices)
+    if cell == "cdac":
+        from luabias.layout.cdac import draw_cdac
+        from luabias.layout.devices import build_devices
+
+        sizes = load_sizes(sizes_path(build))
+        devices = build_devices(sizes, build)
+        library = draw_cdac(sizes, devices)
+    else:
+        from luabias.layout.amplifier import draw_amplifier_cell
+
+        library = draw_amplifier_cell(cell, build)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".gds.partial")
     library.write_gds(str(partial))

@@ -35,16 +35,21 @@ def requests(sizes):
 
 def build_devices(sizes, build):
     """Draw the kit's PCells into build/layout/devices.gds and return the library read back."""
+    return build_library(requests(sizes), build, "devices", "luabias layout cdac")
+
+
+def build_library(cells, build, name, generator):
+    """Draw PCell variants into build/layout/NAME.gds and return the library read back."""
     klayout = shutil.which("klayout")
     if klayout is None:
         raise LuabiasError("klayout is not on PATH; the device library needs the kit's PCells")
 
     folder = Path(build) / "layout"
     folder.mkdir(parents=True, exist_ok=True)
-    request = folder / "devices.json"
-    output = folder / "devices.gds"
-    log = folder / "devices.log"
-    table = {"generator": "luabias layout cdac", "cells": requests(sizes)}
+    request = folder / f"{name}.json"
+    output = folder / f"{name}.gds"
+    log = folder / f"{name}.log"
+    table = {"generator": generator, "cells": cells}
     request.write_text(json.dumps(table, indent=2) + "\n")
     output.unlink(missing_ok=True)
 
