@@ -261,6 +261,11 @@ def check_guard_rings(layout, top):
 
 
 def check_cell(cell, gds_path):
+    if cell == "ota":
+        # imported here because check_ota reads its helpers from this module
+        from luabias.check_ota import check_ota
+        check_ota(gds_path)
+        return
     if cell != "cdac":
         raise LuabiasError(f"no layout checks for cell '{cell}'")
 

@@ -8,7 +8,7 @@ from luabias.sim import DEFAULT_LIMITS, DEFAULT_SEED
 CELLS = ("cdac", "ota", "bias")
 
 # cells with layout checks of their own
-CHECKED = ("cdac",)
+CHECKED = ("cdac", "ota")
 
 
 def command_size(args):
