@@ -238,7 +238,120 @@ Every bench is a deck in benches/ that instantiates ``bias`` and ``ota`` by name
 
 The quiescent current bench reads the output NMOS's current by its instance name, so it runs on the schematic only. The drive bench forces OUT to 1.65 V and overdrives the input by 50 mV each way. The start-up bench also prints the difference between NB at the end of the ramp and NB at the operating point (below 0.1 uV at every corner) and the supply current against its operating-point value (1.00).
 
-Every target of the amplifier is met at every corner at schematic level, so signoff/pending holds no row for the amplifier. The extracted figures come with the layout.
+Every target of the amplifier is met at every corner at schematic level. The same rows after extraction are under Sign-off below.
+
+Layout
+------
+
+``luabias layout ota`` and ``luabias layout bias`` draw both cells from their netlists. Every device is a PCell of the kit's SG13_dev library (nmosHV, pmosHV, rppd, cmim), drawn by KLayout into build/layout and placed with gdstk. A stack in the netlist becomes one PCell for each of its devices, and the layout refuses a netlist with other ports or with an instance that no row places.
+
+The devices stand in rows. In every row the gate fingers of a device are joined by a poly bar above it and contacted at the left, and every source and drain strip is brought down on Metal2 into the routing channel below the row, where each net has one Metal3 track. Nets that appear in more than one channel, and the ports, run on Metal4 trunks at the right edge, where the ports are labelled. An NMOS row carries a p-tap strip to VSS along its top edge and a PMOS row an n-tap strip to VDD inside its n-well.
+
+.. list-table:: Rows of ota, from the bottom
+   :header-rows: 1
+
+   * - row
+     - devices
+   * - output_n
+     - output NMOS (40 fingers), its replica finger, the floating NMOS and its replica
+   * - load
+     - the two mirror stacks interdigitated (A B B A ...) between two dummies, the sink into X and its replica
+   * - pair
+     - dummy, MIN1A (INN), MIN2A (INP), MIN2B (INP), MIN1B (INN), dummy, inside a closed n-tap ring in the pair's own n-well, tied to TAIL
+   * - tail, replica_p
+     - the tail stack, the source into Y, the replica source, the floating PMOS and its replica
+   * - output_p
+     - output PMOS (40 fingers) and its replica finger
+   * - compensation
+     - Rz and the two Cm plates
+
+The dummies have gate, source, drain and bulk on one net (TAIL in the pair, VSS in the load), so LVS drops them. In bias the four times wider core device gets a row for each device of its stack, and the core resistor is eleven straight rppd segments joined by Metal1 at alternate ends.
+
+``luabias check ota`` traces the wiring from the labels of INN and INP down to the gates that they reach, so a device that is rewired keeps or loses its place by its wiring and not by its cell name. It checks that the INN and INP gate areas have the same centroid within 1 nm, and that a closed n-tap ring with Cont and a closed Metal1 loop encloses all of them and no gate other than the dummies of the pair's row. A ring around the whole amplifier would also enclose the NMOS devices, so it cannot stand in for a deleted pair ring. On the built layout both centroids sit at (49.245, 45.400) um.
+
+.. list-table:: Layout (``signoff run signoff/integrator.toml``)
+   :header-rows: 1
+
+   * - cell
+     - area
+     - netlist instances
+   * - ota
+     - 25333 um2
+     - 37, and 4 dummies in the layout only
+   * - bias
+     - 11817 um2
+     - 31
+
+Sign-off
+--------
+
+signoff/integrator.toml lists ota and bias beside cdac and runs every amplifier bench except ota_quiescent (which reads device currents by name) on the extracted netlists, at the three corners, and ota_offset over 40 mismatch samples at tt. The project's own rows for the amplifier sit beside the locked rows of the integrator. Both cells are clean in DRC and LVS, and the planted fault pair_ring_deleted, which removes the pair's ring from the built GDS, is caught by ``luabias check ota``.
+
+.. list-table:: Amplifier rows after extraction (``signoff run signoff/integrator.toml``), with the schematic figure of the same corner
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - open-loop gain at 1.65 V, dB
+     - at least 80
+     - 98.09 (98.09)
+     - 95.29 (95.29)
+     - 99.57 (99.57)
+   * - least gain from 0.4 to 2.9 V, dB
+     - at least 60
+     - 94.45 (94.44)
+     - 74.84 (74.83)
+     - 95.45 (95.45)
+   * - phase margin at 150 pF, degrees
+     - at least 60
+     - 79.4 (80.2)
+     - 79.0 (79.7)
+     - 79.7 (80.6)
+   * - phase margin at 300 pF, degrees
+     - at least 45
+     - 70.5 (71.6)
+     - 69.5 (70.4)
+     - 71.5 (72.7)
+   * - settling at 100 pF, us
+     - at most 8
+     - 4.56 (4.61)
+     - 5.96 (6.02)
+     - 3.37 (3.42)
+   * - settling at 150 pF, us
+     - at most 8
+     - 4.15 (4.22)
+     - 5.35 (5.44)
+     - 3.12 (3.18)
+   * - settling at 300 pF, us
+     - at most 8
+     - 3.83 (3.85)
+     - 5.16 (5.20)
+     - 2.70 (2.68)
+   * - supply current, largest of three levels, uA
+     - at most 80
+     - 36.9 (37.0)
+     - 33.6 (33.7)
+     - 43.2 (43.4)
+   * - sourced current at 1.65 V, uA
+     - at least 400
+     - 11379 (11379)
+     - 6239 (6239)
+     - 15527 (15527)
+   * - sunk current at 1.65 V, uA
+     - at least 400
+     - 1459 (1459)
+     - 666 (666)
+     - 2667 (2667)
+   * - NB after the VDD ramp against the operating point, mV
+     - at most 10
+     - 1.5e-5
+     - 2.9e-5
+     - 4.1e-5
+
+The offset row gives a sigma of 0.555 mV over signoff's 40 samples at tt (limit 1 mV). No figure moves by more than 1.5 % between the schematic and the extracted netlist. The extraction is capacitance only (signoff's default, without wire resistance), and its largest effect is the 0.7 to 1.2 degrees that the wiring capacitance at X and OUT takes from the phase margin.
 
 Mismatch
 --------
