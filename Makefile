@@ -27,7 +27,7 @@ build/gds/ota.gds build/gds/bias.gds: build/gds/%.gds: build/sizes.json $(SOURCE
 	$(LUABIAS) layout $*
 
 test: all
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -rx
 
 signoff: all
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/integrator.toml

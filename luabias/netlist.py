@@ -41,6 +41,10 @@ def render(template, context):
         return environment().get_template(template).render(**context)
     except jinja2.UndefinedError as undefined:
         raise LuabiasError(f"{template}: {undefined}") from None
+    except jinja2.TemplateNotFound:
+        raise LuabiasError(f"no template {TEMPLATES / template}") from None
+    except jinja2.TemplateSyntaxError as problem:
+        raise LuabiasError(f"{template}, line {problem.lineno}: {problem.message}") from None
 
 
 def write_cdac(sizes, path, generator):

@@ -290,7 +290,48 @@ def size_amplifier(spec, corners, sizes, build, runs, kit):
     return result
 
 
-CELL_TEMPLATES = {"ota": "ota.spice.j2", "bias": "bias.spice.j2"}
+CELL_TEMPLATES = {
+    "ota": "ota.spice.j2",
+    "bias": "bias.spice.j2",
+    "clockgen": "clockgen.spice.j2",
+    "integrator": "integrator.spice.j2",
+}
+
+
+def cell_contexts(sizes):
+    cf = sizes["cf"]
+    return {
+        "ota": sizes["amplifier"]["netlists"]["ota"],
+        "bias": sizes["amplifier"]["netlists"]["bias"],
+        "clockgen": {},
+        "integrator": {
+            "cf": {"plates": cf["plates"], "w_um": cf["w_um"], "l_um": cf["l_um"]},
+            "reset": sizes["reset"],
+        },
+    }
+
+
+# the offset study of the integrator: an ideal source of this many mV in series with the amplifier's input
+STUDY_OFFSETS_MV = (3.0, -3.0)
+
+
+def study_folder(build, offset_mv):
+    sign = "plus" if offset_mv > 0 else "minus"
+    return Path(build) / "study" / f"offset_{sign}{abs(offset_mv):g}mv"
+
+
+def write_studies(sizes, build, generator):
+    """Netlists of the offset study, each in a folder of its own that luabias sim can take as --netlists."""
+    netlists = Path(build) / "netlist"
+    contexts = cell_contexts(sizes)
+    for offset in STUDY_OFFSETS_MV:
+        folder = study_folder(build, offset)
+        folder.mkdir(parents=True, exist_ok=True)
+        for cell in ("cdac", *CELL_TEMPLATES):
+            if cell != "integrator":
+                (folder / f"{cell}.spice").write_text((netlists / f"{cell}.spice").read_text())
+        context = dict(contexts["integrator"], input_offset_mv=f"{offset:g}")
+        write_cell(CELL_TEMPLATES["integrator"], context, folder / "integrator.spice", generator)
 
 
 def write(sizes, build, generator):
@@ -305,8 +346,9 @@ def write(sizes, build, generator):
     sizes_temporary = build / ".sizes.json.tmp"
     try:
         write_cdac(sizes, temporaries["cdac"], generator)
+        contexts = cell_contexts(sizes)
         for cell, template in CELL_TEMPLATES.items():
-            write_cell(template, sizes["amplifier"]["netlists"][cell], temporaries[cell], generator)
+            write_cell(template, contexts[cell], temporaries[cell], generator)
         sizes_temporary.write_text(json.dumps(sizes, indent=2) + "\n")
         for cell, path in targets.items():
             os.replace(temporaries[cell], path)
@@ -329,8 +371,10 @@ def size(spec_path, build="build"):
     with tempfile.TemporaryDirectory(prefix="luabias-size-") as runs:
         sizes = design(spec, corners, Bench(corners, runs, kit), kit, generator)
         sizes["amplifier"] = size_amplifier(spec, corners, sizes, build, runs, kit)
+        sizes["reset"] = {"w_um": spec["reset.w_um"], "l_um": spec["reset.l_um"]}
 
     sizes_path, netlist_path = write(sizes, build, generator)
+    write_studies(sizes, build, generator)
     print(table(sizes))
     print(f"\nwrote {sizes_path} and the netlists in {netlist_path}")
     return sizes

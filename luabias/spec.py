@@ -32,6 +32,8 @@ KEYS = [
     ("switch.settle_fraction", float, FRACTION),
     ("switch.settle_error", float, BELOW_ONE),
     ("switch.split_imbalance", float, FRACTION),
+    ("reset.w_um", float, POSITIVE),
+    ("reset.l_um", float, POSITIVE),
     ("gmid.width_um", float, POSITIVE),
     ("gmid.nmos_lengths_um", list, ASCENDING),
     ("gmid.pmos_lengths_um", list, ASCENDING),

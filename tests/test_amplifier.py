@@ -107,8 +107,9 @@ class Spec(dict):
 
 
 def rated_spec(**lengths):
-    values = {"amplifier.out_n_l_um": 0.6, "amplifier.out_p_l_um": 0.5, "amplifier.start_l_um": 0.6, "amplifier.pull_l_um": 10.0}
-    values.update({f"amplifier.{key}": value for key, value in lengths.items()})
+    values = {"amplifier.out_n_l_um": 0.6, "amplifier.out_p_l_um": 0.5, "amplifier.start_l_um": 0.6,
+              "amplifier.pull_l_um": 10.0, "reset.l_um": 0.6}
+    values.update({key.replace("__", "."): value for key, value in lengths.items()})
     return Spec(values)
 
 
@@ -116,9 +117,12 @@ def test_rated_lengths_pass():
     amplifier.check_ratings(rated_spec())
 
 
-@pytest.mark.parametrize("key, length", [("out_n_l_um", 0.59), ("out_p_l_um", 0.49), ("start_l_um", 0.59), ("pull_l_um", 0.49)])
+@pytest.mark.parametrize("key, length", [
+    ("amplifier__out_n_l_um", 0.59), ("amplifier__out_p_l_um", 0.49), ("amplifier__start_l_um", 0.59),
+    ("amplifier__pull_l_um", 0.49), ("reset__l_um", 0.59),
+])
 def test_length_just_below_the_rating_is_refused(key, length):
-    with pytest.raises(LuabiasError, match=f"amplifier.{key} {length:g} um is below"):
+    with pytest.raises(LuabiasError, match=f"{key.replace('__', '.')} {length:g} um is below"):
         amplifier.check_ratings(rated_spec(**{key: length}))
 
 

@@ -15,19 +15,20 @@ RATED_LENGTH_UM = {"nmos": 0.6, "pmos": 0.5}
 
 # devices whose gate swings the whole supply: spec key of the length, device type
 FULL_SWING = (
-    ("out_n_l_um", "nmos"),
-    ("out_p_l_um", "pmos"),
-    ("start_l_um", "nmos"),
-    ("pull_l_um", "pmos"),
+    ("amplifier.out_n_l_um", "nmos"),
+    ("amplifier.out_p_l_um", "pmos"),
+    ("amplifier.start_l_um", "nmos"),
+    ("amplifier.pull_l_um", "pmos"),
+    ("reset.l_um", "nmos"),
 )
 
 
 def check_ratings(spec):
     for key, device in FULL_SWING:
-        length = spec[f"amplifier.{key}"]
+        length = spec[key]
         if length < RATED_LENGTH_UM[device] * (1 - 1e-9):
             raise LuabiasError(
-                f"{spec.path}: amplifier.{key} {length:g} um is below the {RATED_LENGTH_UM[device]:g} um "
+                f"{spec.path}: {key} {length:g} um is below the {RATED_LENGTH_UM[device]:g} um "
                 f"that sg13_hv_{device} needs for a gate swing of the whole supply"
             )
 
@@ -74,6 +75,10 @@ class Device:
                 "vgs_v": round6(self.vgs),
                 "gm_us": round6(self.gm * 1e6),
                 "gm_id": round6(self.gm / self.current) if self.current else 0.0,
+                "gds_ns": round6(self.gds * 1e9),
+                "cgg_ff": round6(self.cgg * 1e15),
+                "sid_a2_per_hz": float(f"{self.sid:.6g}"),
+                "sfl_a2_per_hz": float(f"{self.sfl:.6g}"),
             }
         )
         return found
@@ -118,7 +123,8 @@ def characterised(table, device, current, vds, vsb=0.0):
     device.gds = point["gds"] * scale / device.series
     device.cgg = point["cgg"] * scale * device.series
     device.sid = point["sid"] * scale / device.series
-    device.sfl = point["sfl"] * scale / device.series
+    # the stand-in carries series times the gm on 1/series of the gate area, so its flicker is series^3 too high
+    device.sfl = point["sfl"] * scale / device.series**3
     return device
 
 

@@ -1,0 +1,73 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from luabias import kit, sim
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+LIMITS = ROOT / "signoff" / "integrator.limits.toml"
+CASE = ROOT / "tests" / "cases" / "ideal_integrator"
+
+# VREF - VCM in the step bench
+VSTEP = 0.25
+
+# the bench's own target for an ideal integrator
+TOLERANCE = 0.005
+
+LOOSE = (("reltol=1e-4", "reltol=1e-3"),)
+
+
+def capacitor_step_uv():
+    text = (CASE / "integrator.spice").read_text()
+    header = re.search(r"^\.subckt\s+integrator\s+(.*)$", text, re.M | re.I).group(1)
+    given = {name.lower(): kit.number(value) for name, value in re.findall(r"(\w+)=(\S+)", header)}
+    return given["cu"] * VSTEP / given["cf"] * 1e6
+
+
+def bench_copy(folder, *edits):
+    text = (BENCHES / "step.sp").read_text()
+    for old, new in edits:
+        if text.count(old) != 1:
+            pytest.fail(f"benches/step.sp no longer holds '{old}' once")
+        text = text.replace(old, new)
+    folder.mkdir()
+    (folder / "step.sp").write_text(text)
+    return folder
+
+
+def step_figures(build, benches=BENCHES):
+    results = sim.simulate(
+        "step", corners="tt", limits=LIMITS, benches=benches, netlists=CASE, build=build
+    )
+    return results["tt"][0]
+
+
+def check_precision(printed):
+    expected = capacitor_step_uv()
+    assert printed["step_cu_uv"] == pytest.approx(expected, rel=TOLERANCE)
+    assert printed["ratio_min"] == pytest.approx(1, rel=TOLERANCE)
+    assert printed["ratio_max"] == pytest.approx(1, rel=TOLERANCE)
+    assert printed["down_up_ratio"] == pytest.approx(1, rel=TOLERANCE)
+    assert abs(printed["drift_pct"]) < 1
+
+
+def test_capacitor_ratio():
+    assert capacitor_step_uv() == pytest.approx(75.00, abs=0.005)
+
+
+def test_bench_holds_an_ideal_integrator(tmp_path):
+    check_precision(step_figures(tmp_path))
+
+
+# the feasibility deck read 17 % high with reltol = 1e-3, which is why the bench tightens it
+@pytest.mark.xfail(
+    strict=True,
+    raises=AssertionError,
+    reason="ideal elements are linear along the charge path and read 74.99 uV at reltol = 1e-3",
+)
+def test_loose_tolerance_misreads_the_step(tmp_path):
+    benches = bench_copy(tmp_path / "benches", *LOOSE)
+    printed = step_figures(tmp_path / "build", benches)
+    assert abs(printed["step_cu_uv"] / capacitor_step_uv() - 1) > TOLERANCE
