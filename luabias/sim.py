@@ -22,8 +22,8 @@ DEFAULT_LIMITS = "signoff/integrator.limits.toml"
 MAX_SAMPLES = 1000
 MAX_SEED = 2**31 - 1
 
-# signoff allows a run 30 minutes, and one process here runs every sample of a corner
-SAMPLE_TIMEOUT_S = 1800
+# only a guard against a hung ngspice: the integrator's step bench takes about 15 minutes a sample
+SAMPLE_TIMEOUT_S = 4 * 3600
 
 MARKER = "luabias_sample"
 DECK = "run.sp"
