@@ -7,6 +7,7 @@ luabias sizes, draws and signs off an integrator-based switched-capacitor bias D
    :maxdepth: 1
 
    amplifier
+   integrator
    design_review
 
 Integrator

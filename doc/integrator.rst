@@ -1,0 +1,203 @@
+Integrator
+==========
+
+The cell ``integrator`` assembles the input capacitor array ``cdac``, the amplifier ``ota`` with its bias ``bias``, the feedback capacitor Cf, the reset switch and the control cell ``clockgen``. ``luabias size`` writes its netlist from templates/integrator.spice.j2, and every bench of the plan is a deck in benches/. The integrator is simulated at schematic level. Its layout is not drawn yet.
+
+Design
+------
+
+SUM is the inverting input of the amplifier, and VCM its non-inverting input. Cf is five cap_cmim plates of 65.86 um square between SUM and OUT, with their top plates on SUM. The reset switch is an sg13_hv_nmos (W = 1 um, L = 0.6 um) from OUT to SUM, whose gate RSW comes from the control.
+
+.. list-table:: Ports of integrator
+   :header-rows: 1
+
+   * - port
+     - function
+   * - VDD, VSS
+     - supply, 3.3 V (3.0 V at ss_hot) and ground
+   * - VREF, VCM
+     - step reference (VCM + 0.25 V) and the common-mode and reset level (0.40 V)
+   * - CLK
+     - 62.5 kHz, one step per cycle
+   * - RST
+     - high closes the reset switch and clears the code at once; its release is taken at the next capture
+   * - UP
+     - high steps up, low steps down
+   * - B0 to B3
+     - input capacitor code
+   * - OUT
+     - DAC output
+
+SUM, the top nodes T1 to T15 inside cdac, the bias lines PB and NB and the control's state (SEL0 to SEL3, RESET_Q) are internal nets that the benches name.
+
+Control
+-------
+
+``clockgen`` is drawn from sg13_hv devices at 3.3 V. A chain of twelve slow inverters (long channels) delays CLK. Phase 1 is the NOR of the complements of CLK and of the delayed copy, so it starts only once the delayed copy has risen and ends as soon as CLK falls. Phase 2 is the same with CLK and the delayed copy themselves. Each phase is buffered into its early version (PH1E, PH2E) and then, through four more slow inverters, into its late version (PH1L, PH2L). The early version therefore opens its switches before the late one, and because the clock delay is longer than the late phases' extra delay, neither phase starts before the other's late version has ended.
+
+B0 to B3 and UP are captured by master-slave flops on the falling edge of PH2L, that is after the top-plate switches to SUM have opened and before phase 1 starts, so a new code or direction never changes a packet that is still on SUM. RST clears the flops through NOR gates in both latches and sets RSW at once. A fifth flop, loaded with VDD, takes RSW low at the first capture after RST has fallen. Each branch has four gate drivers.
+
+.. list-table:: Switch gating of branch b (sel is the captured B_b, up the captured UP)
+   :header-rows: 1
+
+   * - gate
+     - switch
+     - selected
+     - not selected
+   * - TC_b
+     - T to VCM
+     - early phase 1
+     - on
+   * - TS_b
+     - T to SUM
+     - early phase 2
+     - off
+   * - DR_b
+     - driven plate to VREF
+     - late phase 1 (up), late phase 2 (down)
+     - off
+   * - DC_b
+     - driven plate to VCM
+     - late phase 2 (up), late phase 1 (down)
+     - on
+
+An unselected branch holds both its plates at VCM, so code 0 toggles no switch at all.
+
+Benches
+-------
+
+Every bench instantiates ``integrator`` by name and drives it with ideal sources, 150 pF on OUT. The transient benches start from ``.ic`` on OUT and SUM and set the control's code flops to 0 and its reset flop to the released state, because with RST low and CLK static the flops could rest in either state. They carry ``.nodeset`` values for PB and NB, without which the first Newton steps drive the rppd model far enough to print warnings.
+
+.. list-table:: Integrator benches
+   :header-rows: 1
+
+   * - bench
+     - figures
+     - method
+   * - step
+     - step_cu_uv, ratio_min, ratio_max, ratio_15, down_up_ratio, drift_uv, drift_pct
+     - from mid-scale, three cycles at code 0, one cycle at each code from 1 to 15, two cycles at code 1 down; OUT is sampled 0.2 us before the end of phase 1, against 1.65 V because ``meas`` keeps 7 digits; reltol = 1e-4, vntol = 1e-9, chgtol = 1e-17, gear
+   * - noise
+     - noise_uvrms, op_offset_mv
+     - RST high, CLK static; .noise at OUT over two sweeps that end exactly on 10 kHz and 31 kHz
+   * - supply
+     - idd_running_ua, idd_reset_ua, idd_ua
+     - mean VDD current over 8 cycles at code 15 from mid-scale, then over 8 cycles in reset
+   * - range
+     - range_low_v, range_high_v, range_v
+     - .ic sets the level, 3 packets at code 8 give the local step, bisection to 10 mV at each end against 5 % of the mid-scale step
+   * - ramp
+     - deviation_steps
+     - 100 cycles at code 1 from reset, largest deviation from the least-squares line
+   * - settle
+     - settle_100p_us, settle_150p_us, settle_300p_us
+     - one code 15 step from mid-scale, time to 0.1 % within phase 2
+
+tests/test_step_precision.py runs the step bench on an integrator built from ideal elements (tests/cases/ideal_integrator, ideal switches, a VCVS of gain 1e5): it reads 74.99 uV against Cu (VREF - VCM) / Cf = 75.00 uV, ratios within 1e-5 of 1 and no drift. An earlier version of the bench sampled OUT itself and read 74.00 uV and ratios of 1.0135, because ``meas`` keeps 7 digits. With reltol = 1e-3 the ideal integrator still reads 74.99 uV; the 17 % error of the feasibility deck needs transistor switches, so that test stays in as an expected failure.
+
+Figures at schematic level
+--------------------------
+
+.. list-table:: Step bench (``luabias sim step --corners tt,ss_hot,ff_cold``)
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - step_cu_uv
+     - at most 100
+     - 76.91
+     - 76.29
+     - 77.44
+   * - ratio_min
+     - at least 0.9
+     - 0.975
+     - 0.977
+     - 0.973
+   * - ratio_max
+     - at most 1.1
+     - 1.000
+     - 1.000
+     - 1.000
+   * - ratio_15
+     -
+     - 0.979
+     - 0.982
+     - 0.978
+   * - down_up_ratio
+     - 0.97 to 1.03 (the project's rows)
+     - 0.940
+     - 0.947
+     - 0.935
+   * - drift at code 0, uV a cycle
+     - under 1 % of the Cu step
+     - 0.009 (0.01 %)
+     - 0.90 (1.18 %)
+     - 0.017 (0.02 %)
+
+The largest ratio is code 1's own, and every other code steps 2 to 3 % short of k times code 1. The up step is larger than the capacitor ratio (75.00 uV at tt) and the down step smaller, so about 2.3 uV a cycle at code 1 does not change sign with the direction. That is the residual charge of the top-plate switches and the offset, as described in the design review, and it leaves the locked ratio rows with 7 % margin but fails the project's down/up rows. At ss_hot OUT drifts by 0.90 uV a cycle at code 0, 1.18 % of the step, above the 1 % that the review's finding F2 asks of the bench; the leakage at 125 °C has not been traced yet.
+
+.. list-table:: Offset study at tt, with an ideal 3 mV source in series with the amplifier's non-inverting input (``luabias sim step --corners tt --netlists build/study/offset_plus3mv --build build/study/offset_plus3mv``, and minus3mv)
+   :header-rows: 1
+
+   * - figure
+     - +3 mV
+     - -3 mV
+   * - step_cu_uv
+     - 77.87
+     - 75.90
+   * - ratio_min
+     - 0.975
+     - 0.975
+   * - ratio_max
+     - 1.000
+     - 1.000
+   * - down_up_ratio
+     - 0.915
+     - 0.965
+   * - drift_pct
+     - 0.45
+     - 0.24
+
+With per-unit top-plate switches an offset of 3 mV either way moves the Cu step by 1 % to 1.3 % and leaves the ratios where they are, well inside 0.9 to 1.1. The study netlists are written by ``luabias size`` into build/study. The offset source is the only ideal element, and it exists only there.
+
+.. list-table:: Noise bench (``luabias sim noise --corners tt,ss_hot,ff_cold``)
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - noise_uvrms
+     - at most 200
+     - 14.65
+     - 18.87
+     - 11.56
+   * - op_offset_mv
+     - goal under 10
+     - 0.15
+     - 0.22
+     - 0.15
+
+.. list-table:: Predictions of ``luabias size`` (luabias/predict.py) against the benches at tt
+   :header-rows: 1
+
+   * - figure
+     - predicted
+     - simulated
+   * - step_cu_uv
+     - 74.99
+     - 76.91 (+2.6 %)
+   * - noise_uvrms
+     - 14.04
+     - 14.65 (-4.2 %)
+
+The step prediction is the capacitor ratio with the typical loop gain. It leaves out the residual charge of the switches, which is most of the difference. tests/test_predict.py holds both predictions within 25 % against the ideal integrator's step and the amplifier's noise bench, and prints a miss rather than failing.
+
+Not run yet
+-----------
+
+The step bench takes about 14 minutes of one core at tt on the schematic (841 s on an otherwise quiet machine, 2376 s for the three corners in parallel on a loaded one), against a budget of 90 s on the extracted netlist. Most of the time goes into evaluating the 427 PSP devices, of which the control holds 312, at about 3200 time points a cycle (a three-cycle run with ngspice's rusage). So the 40 mismatch samples of the step bench, the range and ramp benches and the settling bench have not been run, and the integrator's benches are not in signoff/integrator.toml yet; their rows stay in signoff/pending. The supply bench stopped at 25 us at tt and ff_cold with a time step too small at the control's clock input inverter (default tolerances), and has no figures. The non-overlap (at least 5 ns) and the lead of the early phases (at least 3 ns) have not been measured on this version of the control: the phase bench that was written for it did not converge at tt and ff_cold.

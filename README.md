@@ -2,7 +2,7 @@
 
 luabias sizes, draws and signs off an integrator-based switched-capacitor bias DAC in IHP SG13G2. The DAC ramps in steps under 100 uV and refreshes 14 pF hold capacitors through an 8-channel sample-and-hold demultiplexer, so that many gate electrodes of a quantum device share one DAC. Every device is a 3.3 V sg13_hv MOS, a cap_cmim or an rppd resistor, and every figure is simulated inside the kit's model range of -40 to 125 °C.
 
-The first cell built is `cdac`, the integrator's input capacitor array: 15 active cap_cmim units in a binary array (1, 2, 4 and 8 units) inside a ring of 20 dummy units, one pair of top-plate switches for each unit and driven-plate switches for each branch. The amplifier `ota` and its bias `bias` are sized from gm/ID tables, laid out and signed off with their figures after extraction (doc/amplifier.rst). The clock generator, the integrator, the demultiplexer and the top cell follow. signoff/pending lists every part and figure that is not met or not built yet.
+The first cell built is `cdac`, the integrator's input capacitor array: 15 active cap_cmim units in a binary array (1, 2, 4 and 8 units) inside a ring of 20 dummy units, one pair of top-plate switches for each unit and driven-plate switches for each branch. The amplifier `ota` and its bias `bias` are sized from gm/ID tables, laid out and signed off with their figures after extraction (reference manual, Amplifier and bias). The integrator is assembled with its control cell `clockgen` and simulated at schematic level (reference manual, Integrator). Its layout, the demultiplexer and the top cell follow. signoff/pending lists every part and figure that is not met or not built yet.
 
 ## Set-up
 
