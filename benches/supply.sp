@@ -19,7 +19,7 @@ cl out 0 150p
 .nodeset v(xdut.pb)=2.2 v(xdut.nb)=0.9
 
 .control
-option method=gear
+option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear
 let currents = vector(2)
 tran 10n 289u 0 50n
 meas tran running avg i(vdd) from = 17u to = 145u

@@ -182,6 +182,61 @@ With per-unit top-plate switches an offset of 3 mV either way moves the Cu step 
      - 0.22
      - 0.15
 
+.. list-table:: Supply bench (``luabias sim supply --corners tt,ss_hot,ff_cold``, 1933 s)
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - VDD current at code 15 from mid-scale, uA
+     -
+     - 32.0
+     - 32.5
+     - 34.6
+   * - VDD current in reset, uA
+     -
+     - 28.5
+     - 30.0
+     - 29.4
+   * - idd_ua, the larger
+     - at most 100
+     - 32.0
+     - 32.5
+     - 34.6
+
+.. list-table:: Control alone (``luabias sim clockgen_phases --corners tt,ss_hot,ff_cold``)
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - least gap between the phases, ns
+     - at least 5
+     - 21.7
+     - 34.5
+     - 16.1
+   * - least lead of an early phase's fall, ns
+     - at least 3
+     - 11.5
+     - 17.8
+     - 8.7
+   * - output transitions during cycles at code 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - all outputs idle with RST high at the operating point
+     - 1
+     - 1
+     - 1
+     - 1
+
+The control's benches need ``method=gear maxord=1``, a shunt of 1e10 Ohm on every node and an operating point reached by a supply ramp (``optran``). With the kit's sg13_hv models at 3.0 to 3.3 V a chain of inverters with 1 ns edges otherwise stops with a time step too small. The flops load when the late phase 2 falls, 10 ns (ff_cold) to 20 ns (ss_hot) after CLK rises, so B and UP must hold still from the rising edge of CLK to about 50 ns after it.
+
 .. list-table:: Predictions of ``luabias size`` (luabias/predict.py) against the benches at tt
    :header-rows: 1
 
@@ -200,4 +255,4 @@ The step prediction is the capacitor ratio with the typical loop gain. It leaves
 Not run yet
 -----------
 
-The step bench takes about 14 minutes of one core at tt on the schematic (841 s on an otherwise quiet machine, 2376 s for the three corners in parallel on a loaded one), against a budget of 90 s on the extracted netlist. Most of the time goes into evaluating the 427 PSP devices, of which the control holds 312, at about 3200 time points a cycle (a three-cycle run with ngspice's rusage). So the 40 mismatch samples of the step bench, the range and ramp benches and the settling bench have not been run, and the integrator's benches are not in signoff/integrator.toml yet; their rows stay in signoff/pending. The supply bench stopped at 25 us at tt and ff_cold with a time step too small at the control's clock input inverter (default tolerances), and has no figures. The non-overlap (at least 5 ns) and the lead of the early phases (at least 3 ns) have not been measured on this version of the control: the phase bench that was written for it did not converge at tt and ff_cold.
+The step bench takes about 14 minutes of one core at tt on the schematic (841 s on an otherwise quiet machine, 2376 s for the three corners in parallel on a loaded one), against a budget of 90 s on the extracted netlist. Most of the time goes into evaluating the 427 PSP devices, of which the control holds 312, at about 3200 time points a cycle (a three-cycle run with ngspice's rusage). So the 40 mismatch samples of the step bench and the range and ramp benches have not been run, and the integrator's benches are not in signoff/integrator.toml yet; their rows stay in signoff/pending. The settling bench ran (``luabias sim settle --corners tt,ss_hot,ff_cold``, 1178 s) and printed 4.58, 4.20 and 3.84 us at tt, 6.92, 6.80 and 6.62 us at ss_hot and 3.43, 3.18 and 2.69 us at ff_cold for 100, 150 and 300 pF. These times are not valid yet. The change of OUT over the measured phase 2 came out -0.38 mV at tt, +0.02 mV at ss_hot and -0.67 mV at ff_cold, where code 15 should step by about +1.15 mV, and the cause has not been traced. The first run of the supply bench, with ngspice's default tolerances, stopped at 25 us at tt and ff_cold with a time step too small at the control's clock input inverter, and it now uses the step bench's tolerances.
