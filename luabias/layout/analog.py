@@ -4,9 +4,9 @@ from dataclasses import dataclass, field
 import gdstk
 
 from luabias.errors import LuabiasError
-from luabias.layout.canvas import Box, Canvas, pad_size, stack_pad, wire_width
+from luabias.layout.canvas import Box, Canvas, bbox, boxes, nm, pad_size, stack_pad, wire_width
 from luabias.kit import tech_value as rule_area
-from luabias.layout.rules import LAYERS, rule, snap_up
+from luabias.layout.rules import rule, snap_up
 
 # the layout's own spacings, in nm, on top of the kit's rules
 ELEMENT_GAP = 800
@@ -17,30 +17,7 @@ CHANNEL_MARGIN = 700
 MIN_CHANNEL = 3000
 SPINE_GAP = 1500
 RING_GAP = 700
-MIM_GAP = 2000
 RPPD_PITCH = 2000
-
-
-def nm(value):
-    return round(value * 1000)
-
-
-def flat_boxes(cell, layer):
-    number, datatype = LAYERS[layer]
-    found = []
-    for polygon in cell.get_polygons(layer=number, datatype=datatype):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        found.append(Box(nm(x0), nm(y0), nm(x1), nm(y1)))
-    return found
-
-
-def extent(boxes, what):
-    if not boxes:
-        raise LuabiasError(f"{what} has no shapes")
-    total = boxes[0]
-    for box in boxes[1:]:
-        total = total.union(box)
-    return total
 
 
 # netlist
@@ -102,10 +79,6 @@ class Drawn:
     gates: list = field(default_factory=list)
 
 
-def via_pad(canvas, x, y, bottom, top):
-    canvas.stack(x, y, bottom, top)
-
-
 class Mos:
     """A multi-finger sg13_hv device: gates joined by a poly bar above, every strip brought down on Metal2."""
 
@@ -117,10 +90,10 @@ class Mos:
 
     def draw(self):
         pcell = self.library.pcell(self.device)
-        activ = max(flat_boxes(pcell, "Activ"), key=lambda box: box.width * box.height)
-        strips = sorted((box for box in flat_boxes(pcell, "Metal1") if box.height >= activ.height),
+        activ = max(boxes(pcell, "Activ"), key=lambda box: box.width * box.height)
+        strips = sorted((box for box in boxes(pcell, "Metal1") if box.height >= activ.height),
                         key=lambda box: box.x0)
-        fingers = sorted(flat_boxes(pcell, "GatPoly"), key=lambda box: box.x0)
+        fingers = sorted(boxes(pcell, "GatPoly"), key=lambda box: box.x0)
         if len(strips) != len(fingers) + 1:
             raise LuabiasError(f"{self.name}: {len(fingers)} gate fingers but {len(strips)} source and drain strips")
 
@@ -148,9 +121,8 @@ class Mos:
             canvas.stack(x, pad_y, "Metal1", "Metal2")
             pins.append(Pin(x, pad_y, self.nets["s"] if index % 2 == 0 else self.nets["d"]))
 
-        tgo = extent(flat_boxes(pcell, "ThickGateOx"), f"{self.name} ThickGateOx").union(bar.grown(rule("TGO_c")))
-        wells = flat_boxes(pcell, "NWell")
-        well = extent(wells, "NWell").union(bar.grown(rule("NW_c1"))) if wells else None
+        tgo = bbox(pcell, "ThickGateOx").union(bar.grown(rule("TGO_c")))
+        well = bbox(pcell, "NWell").union(bar.grown(rule("NW_c1"))) if boxes(pcell, "NWell") else None
         half_pad = pad_size("Metal2") // 2
         box = Box(gate_x - half_pad, pad_y - half_pad, activ.x1, tgo.y1).union(tgo)
         gates = [Box(finger.x0, activ.y0, finger.x1, activ.y1) for finger in fingers]
@@ -168,7 +140,7 @@ class Resistor:
     def draw(self):
         first = self.segments[0]
         pcell = self.library.rppd(first.params["w"], first.params["l"])
-        heads = sorted(flat_boxes(pcell, "Metal1"), key=lambda box: box.y0)
+        heads = sorted(boxes(pcell, "Metal1"), key=lambda box: box.y0)
         low, high = heads[0], heads[-1]
         cell = gdstk.Cell(f"res_{self.name}")
         canvas = Canvas(cell)
@@ -218,8 +190,8 @@ class Plate:
     def draw(self):
         params = self.instance.params
         pcell = self.library.cmim(params["w"], params["l"])
-        plate = extent(flat_boxes(pcell, "Metal5"), "cap_cmim Metal5")
-        top = extent(flat_boxes(pcell, "TopMetal1"), "cap_cmim TopMetal1")
+        plate = bbox(pcell, "Metal5")
+        top = bbox(pcell, "TopMetal1")
         cell = gdstk.Cell(f"cap_{self.instance.name}")
         canvas = Canvas(cell)
         canvas.reference(pcell, 0, 0)

@@ -1,5 +1,7 @@
 import gdstk
 
+from luabias.errors import LuabiasError
+
 from luabias.layout.rules import (LABEL_DATATYPE, LAYERS, METALS, PIN_DATATYPE, min_area_side, rule, snap_up,
                                   via_between, via_enclosure, via_size)
 
@@ -115,3 +117,28 @@ class Canvas:
 
     def reference(self, cell, x, y, rotation=0):
         self.cell.add(gdstk.Reference(cell, (um(x), um(y)), rotation=rotation))
+
+
+# shapes read back from a device cell
+
+def nm(value):
+    return round(value * 1000)
+
+
+def boxes(cell, layer):
+    number, datatype = LAYERS[layer]
+    found = []
+    for polygon in cell.get_polygons(layer=number, datatype=datatype):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append(Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+    return found
+
+
+def bbox(cell, layer):
+    found = boxes(cell, layer)
+    if not found:
+        raise LuabiasError(f"device cell {cell.name} has no {layer}")
+    total = found[0]
+    for box in found[1:]:
+        total = total.union(box)
+    return total

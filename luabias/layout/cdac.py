@@ -3,9 +3,9 @@ import math
 import gdstk
 
 from luabias.errors import LuabiasError
-from luabias.layout.canvas import Box, Canvas, pad_size, stack_pad, wire_width
+from luabias.layout.canvas import Box, Canvas, bbox, boxes, nm, pad_size, stack_pad, wire_width
 from luabias.layout.devices import mos_name
-from luabias.layout.rules import LAYERS, grid, min_area_side, rule, snap_up, wide_space
+from luabias.layout.rules import grid, min_area_side, rule, snap_up, wide_space
 from luabias.netlist import BRANCH_UNITS
 
 ROWS = 5
@@ -21,29 +21,6 @@ PATTERN = {
 }
 
 QUARTER_TURN = math.pi / 2
-
-
-def nm(value):
-    return round(value * 1000)
-
-
-def boxes(cell, layer):
-    number, datatype = LAYERS[layer]
-    found = []
-    for polygon in cell.get_polygons(layer=number, datatype=datatype):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        found.append(Box(nm(x0), nm(y0), nm(x1), nm(y1)))
-    return found
-
-
-def bbox(cell, layer):
-    found = boxes(cell, layer)
-    if not found:
-        raise LuabiasError(f"device cell {cell.name} has no {layer}")
-    total = found[0]
-    for box in found[1:]:
-        total = total.union(box)
-    return total
 
 
 def device_cell(library, name):
