@@ -62,7 +62,7 @@ Sizing
 
 ``luabias size spec/bias_dac.toml`` reads the design inputs, takes the corners from signoff/integrator.limits.toml and measures every capacitor and switch figure with ngspice at each corner. Any cap_cmim plate larger than 5600 um2 is refused, below the kit's limit of 5625 um2 for one MIM device, so Cf and every large capacitor is built from several plates in parallel.
 
-The unit capacitor is sized from its mismatch. The kit's MIM mismatch model gives a sigma of 1 % um divided by the square root of the plate area, so the 0.4 % target of the design inputs calls for a 2.5 um square unit, slightly smaller than the 2.6 um of the plan. Cf is then chosen for a Cu step of 75 uV at the typical corner, and the step at the other corners follows from the capacitances that ngspice reads there. The switches settle in far less than their window, so they stay at the smallest rated size (W = L = 0.6 um), and every driven-plate switch is repeated once for each unit of its branch so that all branches settle alike.
+The unit capacitor is sized from its mismatch. The kit's MIM mismatch model gives a sigma of 1 % um divided by the square root of the plate area, so Cu is a 2.5 um square (6.25 um2), the smallest on the 0.01 um grid that meets the 0.4 % sigma target of the design inputs. Cf is then chosen for a Cu step of 75 uV at the typical corner, and the step at the other corners follows from the capacitances that ngspice reads there. The switches settle in far less than their window, so they stay at the smallest rated size (W = L = 0.6 um), and every driven-plate switch is repeated once for each unit of its branch so that all branches settle alike.
 
 .. list-table:: Sizing at the corners (``luabias size spec/bias_dac.toml``)
    :header-rows: 1
@@ -96,7 +96,7 @@ The unit capacitor is sized from its mismatch. The kit's MIM mismatch model give
      - 4.57
      - 2.21
 
-Cf is five plates of 65.86 um square (4338 um2 each). The Cu step in this table is the capacitor ratio alone. The switch charge (channel charge plus overlap charge at the corner's supply) of one top-plate switch is larger than the unit's own charge Cu Vstep, so the two equal top-plate switches must cancel well. For an assumed 10 % imbalance in how that charge splits, the residual is 13 % to 21 % of one unit's charge per unit and cycle. It scales with the code and leaves the ratio rows alone, but it would raise the ff_cold step to about 91 uV, above the plan's 90 uV margin and still below the specification's 100 uV. The split is not a measured figure, and the transistor-level step bench will give the real one.
+Cf is five plates of 65.86 um square (4338 um2 each). The Cu step in this table is the capacitor ratio alone. The switch charge (channel charge plus overlap charge at the corner's supply) of one top-plate switch is larger than the unit's own charge Cu Vstep, so the two equal top-plate switches must cancel well. How well they cancel is not estimated here. The integrator's step bench measures what is left of it, 1.9 uV a cycle at code 1 and tt (76.91 uV against the 75.00 uV ratio; reference manual, Integrator).
 
 Layout of cdac
 --------------
@@ -120,7 +120,7 @@ Neighbouring top-plate wires in one gap couple by up to 4.7 fF (T11 to T6 and T1
 Layout checks
 -------------
 
-``luabias check cdac`` reads the built GDS and fails when a branch's centroid is off the array centre, when the dummy ring is incomplete, or when a switch group is not enclosed by a closed guard ring of the right tap type. ``luabias layout cdac`` runs the same checks after drawing.
+``luabias check cdac`` reads the built GDS and traces each unit's plates through the wiring, from poly and contacts up to TopMetal1. An active unit belongs to the branch whose DR and DC switches its driven plate reaches, and its top plate must reach the TC and TS switches of the same branch. A dummy has both plates on VCM. The cell names play no part. The check then fails when a branch's centroid is off the array centre, when the dummy ring is incomplete, or when a switch group has no closed guard ring of the right tap type of its own, that is one that encloses no other switch group and no unit capacitor. ``luabias layout cdac`` runs the same checks after drawing.
 
 Sign-off
 --------

@@ -1,3 +1,4 @@
+import re
 from collections import Counter
 from fractions import Fraction
 from pathlib import Path
@@ -12,10 +13,34 @@ LAYERS = {
     "GatPoly": (5, 0),
     "Cont": (6, 0),
     "Metal1": (8, 0),
+    "Metal2": (10, 0),
     "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
     "NWell": (31, 0),
     "MIM": (36, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
 }
+LABEL_DATATYPE = 25
+
+# conductors bottom up; neighbours connect where they overlap
+STACK = [
+    "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
+    "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1",
+]
+LABELLED = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+# gate ports of the switch pair on each plate, by branch
+DRIVEN_SWITCHES = {branch: (f"DR{branch}", f"DC{branch}") for branch in BRANCH_UNITS}
+TOP_SWITCHES = {branch: (f"TC{branch}", f"TS{branch}") for branch in BRANCH_UNITS}
+DUMMY_SUPPLY = "VCM"
+TOP_LABEL = re.compile(r"T\d+")
 
 # one database grid step of the kit
 CENTROID_TOLERANCE_UM = Fraction("0.005")
@@ -29,17 +54,28 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class Unit:
-    def __init__(self, cell, x, y):
+    """A unit capacitor; branch and dummy come from its wiring, never from its cell name."""
+
+    def __init__(self, cell, x, y, box=None, branch=None, dummy=False):
         self.cell = cell
         self.x = Fraction(x)
         self.y = Fraction(y)
-
-    @property
-    def branch(self):
-        return BRANCH_CELLS.get(self.cell)
+        self.box = box
+        self.branch = branch
+        self.dummy = dummy
 
     def where(self):
         return f"({float(self.x):.3f}, {float(self.y):.3f}) um"
+
+    def name(self):
+        return f"{self.cell} at {self.where()}"
+
+    def role(self):
+        if self.dummy:
+            return "a dummy"
+        if self.branch is None:
+            return "on no branch"
+        return f"on branch {self.branch}"
 
 
 def um(value):
@@ -97,20 +133,234 @@ def unit_positions(layout, top, path):
 
     units = []
     for cell, trans in placements(top):
-        if cell.name != DUMMY_CELL and cell.name not in BRANCH_CELLS:
-            continue
         mim = flat_region(layout, cell, "MIM").merged()
+        if mim.is_empty():
+            continue
         if mim.count() != 1:
             raise LuabiasError(f"{path}: cell {cell.name} holds {mim.count()} MIM shapes, expected one")
         box = next(iter(mim.each())).bbox().transformed(trans)
         x = Fraction(box.left + box.right, 2 * per_um)
         y = Fraction(box.bottom + box.top, 2 * per_um)
-        units.append(Unit(cell.name, x, y))
+        units.append(Unit(cell.name, x, y, box))
 
     if not units:
-        names = ", ".join(sorted(BRANCH_CELLS) + [DUMMY_CELL])
-        raise LuabiasError(f"{path}: {top.name} holds no unit capacitors ({names})")
+        raise LuabiasError(f"{path}: {top.name} holds no unit capacitors (no placed cell holds MIM)")
     return units
+
+
+# wiring
+
+def spot(point):
+    return db.Region(db.Box(point.x, point.y, point.x + 1, point.y + 1))
+
+
+class Net:
+    """The conductors reached from one seed, the labels on them and the switch gates whose diffusion they touch."""
+
+    def __init__(self, wiring, reached):
+        self.reached = reached
+        self.labels = {text for text, metal, point in wiring.labels if reached[metal].interacting(spot(point)).count()}
+        touched = wiring.terminals.overlapping(reached["Cont"])
+        self.ports = {port for port, terminals in wiring.switches.items() if not (touched & terminals).is_empty()}
+
+    def branches(self, switches):
+        return [branch for branch, pair in switches.items() if all(port in self.ports for port in pair)]
+
+
+class Wiring:
+    """The flattened conductors of the cdac, its labels and the diffusion of the switches on each gate port."""
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.layers = {name: flat_region(layout, top, name).merged() for name in STACK + ["Activ"]}
+        self.gates = (self.layers["GatPoly"] & self.layers["Activ"]).merged()
+        self.terminals = (self.layers["Activ"] - self.layers["GatPoly"]).merged()
+        self.labels = []
+        for metal in LABELLED:
+            index = layout.find_layer(LAYERS[metal][0], LABEL_DATATYPE)
+            if index is None:
+                continue
+            for shape in top.shapes(index).each(db.Shapes.STexts):
+                self.labels.append((shape.text_string, metal, shape.text_pos))
+        self.switches = {}
+        self.nets = []
+
+    def flood(self, metal, seed):
+        reached = {name: db.Region() for name in STACK}
+        reached[metal] += seed
+        counts = None
+        while True:
+            grown = {}
+            for index, name in enumerate(STACK):
+                near = reached[name].dup()
+                for neighbour in STACK[max(index - 1, 0):index + 2]:
+                    if neighbour != name:
+                        near += reached[neighbour]
+                grown[name] = (self.layers[name].overlapping(near) + reached[name]).merged()
+            reached = grown
+            now = [reached[name].count() for name in STACK]
+            if now == counts:
+                return reached
+            counts = now
+
+    def trace_port(self, port):
+        """Record the diffusion beside the gates that port reaches; return a problem or None."""
+        seeds = []
+        for text, metal, point in self.labels:
+            if text != port:
+                continue
+            seed = self.layers[metal].interacting(spot(point))
+            if seed.is_empty():
+                return f"the {port} label at {self.where(point)} lies on no {metal} shape"
+            seeds.append((metal, seed))
+        if not seeds:
+            return f"no label for port {port}"
+
+        gates = db.Region()
+        for metal, seed in seeds:
+            gates += self.gates.overlapping(self.flood(metal, seed)["GatPoly"])
+        if gates.is_empty():
+            return f"port {port} reaches no switch gate"
+        self.switches[port] = self.terminals.interacting(gates)
+        return None
+
+    def net(self, metal, seed):
+        for net in self.nets:
+            if net.reached[metal].overlapping(seed).count():
+                return net
+        net = Net(self, self.flood(metal, seed))
+        self.nets.append(net)
+        return net
+
+    def plates(self, unit):
+        """The nets of the bottom (Metal5) and top (TopMetal1) plates over the MIM of a unit."""
+        mim = db.Region(unit.box)
+        found = []
+        for metal in ("Metal5", "TopMetal1"):
+            seed = self.layers[metal].overlapping(mim)
+            found.append(self.net(metal, seed) if seed.count() else None)
+        return found
+
+    def where(self, point):
+        return f"({point.x * self.layout.dbu:.3f}, {point.y * self.layout.dbu:.3f}) um"
+
+
+def series(values):
+    values = [str(value) for value in values]
+    return values[0] if len(values) == 1 else f"{', '.join(values[:-1])} and {values[-1]}"
+
+
+def switch_pairs(net, switches):
+    return [f"the {switches[branch][0]} and {switches[branch][1]} switches" for branch in net.branches(switches)]
+
+
+def plate_problems(net, plate, switches, other):
+    """(plate, also, what) of each fault of one plate, which must reach one branch's switch pair and no more."""
+    branches = net.branches(switches)
+    first, second = (port[:-1] for port in switches[0])
+    allowed = TOP_LABEL if plate == "top" else None
+    extra = switch_pairs(net, other) + sorted(label for label in net.labels
+                                              if not (allowed and allowed.fullmatch(label)))
+    if not branches:
+        reach = f", only {series(extra)}" if extra else ""
+        return [(plate, False, f"no {first} and {second} switch pair{reach}")]
+    problems = []
+    if len(branches) > 1:
+        problems.append((plate, False, f"branches {series(branches)}"))
+    if extra:
+        problems.append((plate, True, series(extra)))
+    return problems
+
+
+def plate_sentence(plate, also, what, units):
+    many = len(units) > 1
+    verb = "reach" if many else "reaches"
+    return (f"the {plate} plate{'s' if many else ''} of {series(unit.name() for unit in units)} "
+            f"{'also ' if also else ''}{verb} {what}")
+
+
+def wire_unit(wiring, unit):
+    """Set the branch or dummy of a unit from the nets of its plates; return its problems and its top net."""
+    bottom, top = wiring.plates(unit)
+    if bottom is None or top is None:
+        metal = "Metal5 bottom plate under" if bottom is None else "TopMetal1 top plate over"
+        return [f"{unit.name()} has no {metal} its MIM"], None
+    driven = bottom.branches(DRIVEN_SWITCHES)
+
+    # the generator joins both plates of a dummy and ties them to VCM
+    if bottom is top and not driven and not bottom.branches(TOP_SWITCHES) and bottom.labels == {DUMMY_SUPPLY}:
+        unit.dummy = True
+        return [], None
+
+    # the driven plate alone sets the branch, so a short elsewhere still leaves the centroid to judge
+    if len(driven) == 1:
+        unit.branch = driven[0]
+    if bottom is top:
+        reach = switch_pairs(bottom, DRIVEN_SWITCHES) + switch_pairs(bottom, TOP_SWITCHES) + sorted(bottom.labels)
+        return [f"{unit.name()} has both plates on one net, which reaches {series(reach) if reach else 'nothing'}, "
+                f"where a dummy reaches {DUMMY_SUPPLY} alone"], None
+
+    problems = plate_problems(bottom, "driven", DRIVEN_SWITCHES, TOP_SWITCHES)
+    problems += plate_problems(top, "top", TOP_SWITCHES, DRIVEN_SWITCHES)
+    switched = top.branches(TOP_SWITCHES)
+    if len(driven) == 1 and len(switched) == 1 and driven != switched:
+        problems.append(f"{unit.name()} has its driven plate on branch {driven[0]} "
+                        f"and its top plate on branch {switched[0]}")
+    return problems, top
+
+
+def check_wiring(wiring, units):
+    """(line, failure, traced); traced is False when the switch gates cannot be found from their labels."""
+    ports = [port for pairs in (DRIVEN_SWITCHES, TOP_SWITCHES) for pair in pairs.values() for port in pair]
+    problems = [problem for problem in map(wiring.trace_port, ports) if problem]
+    if problems:
+        return f"wiring: FAIL, {'; '.join(problems)}", "; ".join(problems), False
+
+    # units on one net share a plate fault, so it is named once with all of them
+    faults = {}
+    shared = {}
+    for unit in units:
+        found, top = wire_unit(wiring, unit)
+        for fault in found:
+            faults.setdefault(fault, []).append(unit)
+        if top is not None:
+            shared.setdefault(id(top), []).append(unit)
+    for fault, members in faults.items():
+        problems.append(fault if isinstance(fault, str) else plate_sentence(*fault, members))
+    for joined in shared.values():
+        if len(joined) > 1:
+            problems.append(f"the top plates of {series(unit.name() for unit in joined)} are joined")
+
+    counts = Counter(unit.branch for unit in units if unit.branch is not None)
+    for branch, numbers in sorted(BRANCH_UNITS.items()):
+        if counts[branch] != len(numbers):
+            problems.append(f"branch {branch} has {counts[branch]} units, expected {len(numbers)}")
+
+    # a cell name that disagrees with the wiring is harmless alone, but it points to a rewired unit
+    renamed = []
+    for unit in units:
+        if unit.branch is None and not unit.dummy:
+            continue
+        if unit.cell == DUMMY_CELL:
+            named = "a dummy"
+        elif unit.cell in BRANCH_CELLS:
+            named = f"on branch {BRANCH_CELLS[unit.cell]}"
+        else:
+            continue
+        if named != unit.role():
+            renamed.append(f"{unit.name()} is {unit.role()}, its cell name puts it {named}")
+
+    if problems:
+        failure = "; ".join(problems + renamed)
+        return f"wiring: FAIL, {failure}", failure, True
+    dummies = sum(unit.dummy for unit in units)
+    sizes = ", ".join(str(counts[branch]) for branch in sorted(BRANCH_UNITS))
+    line = (f"wiring: pass, {len(units) - dummies} units with their driven plates on the DR and DC switches "
+            f"and their top plates on the TC and TS switches of one branch ({sizes} units in branches "
+            f"{series(sorted(BRANCH_UNITS))}), {dummies} dummies with both plates on {DUMMY_SUPPLY}")
+    if renamed:
+        line += f"; {'; '.join(renamed)}"
+    return line, None, True
 
 
 # centroid
@@ -174,15 +424,11 @@ def check_dummy_ring(units):
                     problems.append(f"no unit at {place}")
                 elif len(here) > 1:
                     problems.append(f"{len(here)} units at {place}")
-                elif outer and here[0].cell != DUMMY_CELL:
-                    problems.append(f"{here[0].cell} at {place} of the outer ring, expected {DUMMY_CELL}")
-                elif not outer and here[0].cell == DUMMY_CELL:
-                    problems.append(f"{DUMMY_CELL} at {place} inside the ring")
-
-    counts = Counter(unit.branch for unit in units if unit.branch is not None)
-    for branch, numbers in sorted(BRANCH_UNITS.items()):
-        if counts[branch] != len(numbers):
-            problems.append(f"branch {branch} has {counts[branch]} units, expected {len(numbers)}")
+                elif outer and not here[0].dummy:
+                    problems.append(f"{here[0].cell} at {place} of the outer ring is {here[0].role()}, "
+                                    f"expected a dummy")
+                elif not outer and here[0].dummy:
+                    problems.append(f"{here[0].cell} at {place} inside the ring is a dummy")
 
     if problems:
         return f"dummy ring: FAIL, {'; '.join(problems)}", "; ".join(problems)
@@ -201,36 +447,35 @@ def tap_regions(layout, top):
     }
 
 
-def encloses(polygon, box):
-    for hole in range(polygon.holes()):
-        inside = db.Polygon(list(polygon.each_point_hole(hole)))
-        if (db.Region(box) - db.Region(inside)).is_empty():
-            return True
-    return False
-
-
-def ring_around(tap, box):
+def nearest_ring(tap, box):
+    """The polygon of tap with the smallest hole around box, and that hole."""
+    best = None
     for polygon in tap.each():
-        if encloses(polygon, box):
-            return db.Region(polygon)
-    return None
+        for index in range(polygon.holes()):
+            hole = db.Polygon(list(polygon.each_point_hole(index)))
+            if (db.Region(box) - db.Region(hole)).is_empty() and (best is None or hole.area() < best[1].area()):
+                best = (polygon, hole)
+    return best
 
 
 def check_guard_rings(layout, top):
     nwell = flat_region(layout, top, "NWell")
     cont = flat_region(layout, top, "Cont")
     metal1 = flat_region(layout, top, "Metal1")
+    mim = flat_region(layout, top, "MIM").merged()
     taps = tap_regions(layout, top)
 
-    groups = [(cell, trans) for cell, trans in placements(top) if cell.name.startswith(GROUP_PREFIX)]
+    groups = []
+    for cell, trans in placements(top):
+        if cell.name.startswith(GROUP_PREFIX):
+            activ = flat_region(layout, cell, "Activ", trans)
+            groups.append((cell, activ, activ + flat_region(layout, cell, "GatPoly", trans)))
     if not groups:
         problem = f"{top.name} holds no switch group ({GROUP_PREFIX}*)"
         return f"guard rings: FAIL, {problem}", problem
 
     problems = []
-    for cell, trans in groups:
-        activ = flat_region(layout, cell, "Activ", trans)
-        devices = activ + flat_region(layout, cell, "GatPoly", trans)
+    for index, (cell, activ, devices) in enumerate(groups):
         if activ.is_empty():
             problems.append(f"{cell.name} has no Activ")
             continue
@@ -242,22 +487,44 @@ def check_guard_rings(layout, top):
             problems.append(f"{cell.name} mixes Activ inside and outside NWell")
             continue
 
-        ring = ring_around(taps[wanted], devices.bbox())
-        if ring is None:
+        found = nearest_ring(taps[wanted], devices.bbox())
+        if found is None:
             problem = f"{cell.name} ({kind}) is not enclosed by a closed {wanted} ring"
-            if ring_around(taps[other], devices.bbox()) is not None:
+            if nearest_ring(taps[other], devices.bbox()) is not None:
                 article = "an" if other == "n-tap" else "a"
                 problem += f", only by {article} {other} ring"
             problems.append(problem)
             continue
+
+        # a ring shared with another group or the array cannot stand in for the group's own
+        ring, hole = db.Region(found[0]), db.Region(found[1])
+        inside = [group[0].name for number, group in enumerate(groups)
+                  if number != index and not (group[2] & hole).is_empty()]
+        units = mim.overlapping(hole).count()
+        if units:
+            inside.append(f"{units} unit capacitor{'s' if units != 1 else ''}")
+        if inside:
+            problems.append(f"{cell.name} ({kind}) is not enclosed by a closed {wanted} ring of its own, "
+                            f"the nearest one around it also encloses {series(inside)}")
+            continue
+
         for name, region in (("Cont", cont), ("Metal1", metal1)):
             if (ring & region).is_empty():
                 problems.append(f"the {wanted} ring around {cell.name} has no {name}")
 
-    names = ", ".join(cell.name for cell, _ in groups)
+    names = ", ".join(cell.name for cell, _, _ in groups)
     if problems:
         return f"guard rings: FAIL, {'; '.join(problems)}", "; ".join(problems)
-    return f"guard rings: pass, {names}", None
+    return f"guard rings: pass, {names}, each in its own closed ring", None
+
+
+def cdac_results(layout, top, units):
+    """(line, failure) of each check; centroid and dummy ring need the wiring of the units."""
+    line, failure, traced = check_wiring(Wiring(layout, top), units)
+    results = [(line, failure)]
+    if traced:
+        results += [check_centroid(units), check_dummy_ring(units)]
+    return results + [check_guard_rings(layout, top)]
 
 
 def check_cell(cell, gds_path):
@@ -273,9 +540,8 @@ def check_cell(cell, gds_path):
     top = top_cell(layout, cell, gds_path)
     units = unit_positions(layout, top, gds_path)
 
-    results = [check_centroid(units), check_dummy_ring(units), check_guard_rings(layout, top)]
     failures = []
-    for line, failure in results:
+    for line, failure in cdac_results(layout, top, units):
         print(f"{cell} {line}")
         if failure:
             failures.append(failure)

@@ -42,6 +42,16 @@ def typical_corner(corners):
     raise LuabiasError("the corner list has no typical corner (process tt with cap typ)")
 
 
+def check_supply(spec, corners):
+    typical = typical_corner(corners)
+    vdd = spec["supply.vdd"]
+    if abs(vdd - typical.vdd) > 1e-9 * typical.vdd:
+        raise LuabiasError(
+            f"{spec.path}: supply.vdd {vdd:g} V differs from the {typical.vdd:g} V "
+            f"of corner {typical.name} in {spec['corners']}"
+        )
+
+
 def per_corner(figures, name):
     return {corner: values[name] for corner, values in figures.items()}
 
@@ -124,8 +134,6 @@ def design(spec, corners, bench, kit, generator):
     at_vcm = switch_charges(figures, corners, "driven_vcm")[0]
     driven_charge = {name: max(at_vref[name], at_vcm[name]) for name in cu}
     unit_charge = {name: value * vstep for name, value in cu.items()}
-    imbalance = spec["switch.split_imbalance"]
-    residual = switches.residual(top_total, unit_charge, imbalance, spec.units)
 
     def fc(values):
         return {name: round6(value * 1e15) for name, value in values.items()}
@@ -188,13 +196,7 @@ def design(spec, corners, bench, kit, generator):
             "worst_corner": worst_corner,
             "worst_margin": round6(worst_margin),
         },
-        "residual": {
-            "split_imbalance": imbalance,
-            "unit_charge_fc": fc(unit_charge),
-            "per_corner": {
-                name: {key: round6(value) for key, value in figures_at.items()} for name, figures_at in residual.items()
-            },
-        },
+        "unit_charge_fc": fc(unit_charge),
     }
 
 
@@ -202,36 +204,71 @@ def round6(value):
     return float(f"{value:.6g}")
 
 
-def table(sizes):
+def enforced_limits(spec, kit):
+    """Limits that the sizing enforces, as the table prints them."""
+    return {
+        "vdd_v": spec["supply.vdd"],
+        "mismatch_pct": spec["cdac.unit_mismatch_pct"],
+        "plate_um2": spec["cdac.max_plate_um2"],
+        "plate_pf": spec["feedback.max_plate_pf"],
+        "min_width_um": capacitors.grid_up(spec["switch.min_width_um"]),
+        "max_width_um": kits.tech_value("nmosHV_maxW", kit) * 1e6,
+        "min_step_uv": spec["step.min_uv"],
+        "max_step_uv": spec["step.max_uv"],
+        "min_margin": 1.0,
+        "pair_sigma_mv": spec["amplifier.pair_sigma_mv"],
+        "load_sigma_mv": spec["amplifier.load_sigma_mv"],
+    }
+
+
+# figures are rounded to six digits, so a verdict allows for that rounding
+def verdict(value, low=None, high=None):
+    inside = (low is None or value >= low * (1 - 1e-6)) and (high is None or value <= high * (1 + 1e-6))
+    return "ok" if inside else "fails"
+
+
+def table(sizes, limits):
     cu, cf, top = sizes["cu"], sizes["cf"], sizes["switch_top"]
-    settling, residual = sizes["settling"], sizes["residual"]
+    settling = sizes["settling"]
     driven = {entry["branch"]: entry for entry in sizes["switch_driven"]}
-    units = sizes["array"]["units"]
+    low, high = limits["min_step_uv"], limits["max_step_uv"]
+    plate_corner, plate_pf = capacitors.greatest(cf["plate_c_pf"])
+    width_low, width_high = limits["min_width_um"], limits["max_width_um"]
     lines = [
-        f"Cu {cu['w_um']:g} x {cu['l_um']:g} um, mismatch sigma {cu['mismatch_pct']:.3f} %",
-        f"Cf {cf['plates']} plates of {cf['w_um']:g} x {cf['l_um']:g} um ({cf['plate_area_um2']:.0f} um2 each)",
-        f"VREF {sizes['vref_v']:g} V, VCM {sizes['vcm_v']:g} V, Vstep {sizes['vstep_v']:g} V",
-        f"switches sg13_hv_nmos W/L {top['w_um']:g}/{top['l_um']:g} um, one top-plate pair per unit, "
-        f"driven switches repeated once per unit",
+        f"Cu {cu['w_um']:g} x {cu['l_um']:g} um, mismatch sigma {cu['mismatch_pct']:.3f} % "
+        f"(at most {limits['mismatch_pct']:g} %, {verdict(cu['mismatch_pct'], high=limits['mismatch_pct'])})",
+        f"Cf {cf['plates']} plates of {cf['w_um']:g} x {cf['l_um']:g} um, "
+        f"{cf['plate_area_um2']:.0f} um2 each (at most {limits['plate_um2']:g} um2, "
+        f"{verdict(cf['plate_area_um2'], high=limits['plate_um2'])}), "
+        f"{plate_pf:.3f} pF each at {plate_corner} (at most {limits['plate_pf']:g} pF, "
+        f"{verdict(plate_pf, high=limits['plate_pf'])})",
+        f"VREF {sizes['vref_v']:g} V (at most VDD {limits['vdd_v']:g} V, {verdict(sizes['vref_v'], high=limits['vdd_v'])}), "
+        f"VCM {sizes['vcm_v']:g} V, Vstep {sizes['vstep_v']:g} V",
+        f"switches sg13_hv_nmos W/L {top['w_um']:g}/{top['l_um']:g} um "
+        f"(W {width_low:g} to {width_high:g} um, {verdict(top['w_um'], width_low, width_high)}), "
+        f"one top-plate pair per unit, driven switches repeated once per unit",
         f"settling in {settling['window_ns']:g} ns to {settling['error']:g}: "
-        f"worst margin {settling['worst_margin']:.0f} at {settling['worst_corner']}",
-        f"residual top-plate charge (res) of 1 and {units} units for a {residual['split_imbalance']:.0%} "
-        f"split imbalance, against one unit's charge (Q unit)",
+        f"worst margin {settling['worst_margin']:.0f} at {settling['worst_corner']} "
+        f"(at least {limits['min_margin']:g}, {verdict(settling['worst_margin'], low=limits['min_margin'])})",
+        "switch charge (Q sw) of one top-plate switch against one unit's charge (Q unit); the step bench "
+        "measures what is left of it",
         "",
-        f"{'corner':<9}{'Cu fF':>8}{'Cf pF':>8}{'step uV':>9}{'Ron top':>9}{'Ron drv':>9}"
-        f"{'Q sw fC':>9}{'channel':>9}{'Q unit':>8}{'res 1':>8}{f'res {units}':>8}",
+        f"{'corner':<9}{'Cu':>8}{'Cf':>8}{'step':>9}{'':<6}{'Ron top':>9}{'Ron drv':>9}"
+        f"{'Q sw':>9}{'channel':>9}{'Q unit':>8}",
+        f"{'':<9}{'fF':>8}{'pF':>8}{'uV':>9}{'':<6}{'Ohm':>9}{'Ohm':>9}"
+        f"{'fC':>9}{'fC':>9}{'fC':>8}",
+        f"{'limit':<9}{'':>8}{'':>8}{f'{low:g} to {high:g}':>9}",
     ]
     for name in sizes["corners"]:
-        figures = residual["per_corner"][name]
+        step = sizes["step_uv"][name]
         lines.append(
-            f"{name:<9}{cu['c_ff'][name]:>8.3f}{cf['c_pf'][name]:>8.3f}{sizes['step_uv'][name]:>9.2f}"
+            f"{name:<9}{cu['c_ff'][name]:>8.3f}{cf['c_pf'][name]:>8.3f}{step:>9.2f} {verdict(step, low, high):<5}"
             f"{top['ron_ohm'][name]:>9.0f}{driven[0]['ron_ohm'][name]:>9.0f}"
             f"{top['charge_fc'][name]:>9.3f}{top['channel_fc'][name]:>9.3f}"
-            f"{residual['unit_charge_fc'][name]:>8.3f}"
-            f"{figures['per_unit_fraction']:>8.1%}{figures['all_units_fraction']:>8.0%}"
+            f"{sizes['unit_charge_fc'][name]:>8.3f}"
         )
     if "amplifier" in sizes:
-        lines += ["", *amplifier_table(sizes["amplifier"], sizes["typical_corner"])]
+        lines += ["", *amplifier_table(sizes["amplifier"], sizes["typical_corner"], limits)]
     return "\n".join(lines)
 
 
@@ -247,18 +284,26 @@ AMPLIFIER_ROWS = (
 )
 
 
-def amplifier_table(amp, typical):
+def amplifier_table(amp, typical, limits):
+    offsets = amp["offset_sigma_mv"]
+    bounded = {"pair": limits["pair_sigma_mv"], "load": limits["load_sigma_mv"]}
+
+    def offset(name):
+        if name not in bounded:
+            return f"{name} {offsets[name]:.2f}"
+        return f"{name} {offsets[name]:.2f} (at most {bounded[name]:g}, {verdict(offsets[name], high=bounded[name])})"
+
     lines = [
         f"amplifier at {typical}: gm1 {amp['gm1_us']:.2f} uS, Cm {amp['cm_pf']:.2f} pF, Rz {amp['rz_kohm']:.2f} kOhm, "
         f"output gm {amp['gm_out_us']:.0f} uS at {amp['quiescent_ua']:.0f} uA, feedback factor {amp['beta']:.3f}",
         f"bias core {amp['core_ua']:.2f} uA with {amp['core_ohm'] / 1e3:.1f} kOhm, "
         f"predicted supply {amp['supply_ua']:.1f} uA, gain {amp['gain_db']:.0f} dB",
-        "offset sigma (mV): "
-        + ", ".join(f"{name} {value:.2f}" for name, value in amp["offset_sigma_mv"].items()),
+        "offset sigma (mV): " + ", ".join(offset(name) for name in offsets),
         "predicted loop: "
         + ", ".join(f"{load} {figures['ugb_khz']:.0f} kHz {figures['pm_deg']:.0f} deg" for load, figures in amp["loop"].items()),
         "",
-        f"{'device':<32}{'W um':>8}{'L um':>7}{'ng':>4}{'stack':>6}{'ID uA':>8}{'gm/ID':>7}{'VGS V':>7}",
+        f"{'device':<32}{'W':>8}{'L':>7}{'ng':>4}{'stack':>6}{'ID':>8}{'gm/ID':>7}{'VGS':>7}",
+        f"{'':<32}{'um':>8}{'um':>7}{'':>4}{'':>6}{'uA':>8}{'1/V':>7}{'V':>7}",
     ]
     for name, label in AMPLIFIER_ROWS:
         device = amp["devices"][name]
@@ -320,44 +365,46 @@ def study_folder(build, offset_mv):
     return Path(build) / "study" / f"offset_{sign}{abs(offset_mv):g}mv"
 
 
-def write_studies(sizes, build, generator):
-    """Netlists of the offset study, each in a folder of its own that luabias sim can take as --netlists."""
-    netlists = Path(build) / "netlist"
-    contexts = cell_contexts(sizes)
-    for offset in STUDY_OFFSETS_MV:
-        folder = study_folder(build, offset)
-        folder.mkdir(parents=True, exist_ok=True)
-        for cell in ("cdac", *CELL_TEMPLATES):
-            if cell != "integrator":
-                (folder / f"{cell}.spice").write_text((netlists / f"{cell}.spice").read_text())
-        context = dict(contexts["integrator"], input_offset_mv=f"{offset:g}")
-        write_cell(CELL_TEMPLATES["integrator"], context, folder / "integrator.spice", generator)
-
-
 def write(sizes, build, generator):
     build = Path(build)
     sizes_path = build / "sizes.json"
     netlists = build / "netlist"
-    targets = {"cdac": netlists / "cdac.spice"}
-    targets.update({cell: netlists / f"{cell}.spice" for cell in CELL_TEMPLATES})
+    contexts = cell_contexts(sizes)
 
-    # every file is finished beside its target before any is replaced
-    temporaries = {cell: path.parent / f".{path.name}.tmp" for cell, path in targets.items()}
-    sizes_temporary = build / ".sizes.json.tmp"
+    # every file is finished beside its target before any is replaced, sizes.json last
+    temporaries = {}
+
+    def beside(path):
+        temporaries[path] = path.parent / f".{path.name}.tmp"
+        return temporaries[path]
+
     try:
-        write_cdac(sizes, temporaries["cdac"], generator)
-        contexts = cell_contexts(sizes)
+        write_cdac(sizes, beside(netlists / "cdac.spice"), generator)
         for cell, template in CELL_TEMPLATES.items():
-            write_cell(template, contexts[cell], temporaries[cell], generator)
-        sizes_temporary.write_text(json.dumps(sizes, indent=2) + "\n")
-        for cell, path in targets.items():
-            os.replace(temporaries[cell], path)
-        os.replace(sizes_temporary, sizes_path)
+            write_cell(template, contexts[cell], beside(netlists / f"{cell}.spice"), generator)
+
+        # offset study, each a folder that luabias sim can take as --netlists
+        for offset in STUDY_OFFSETS_MV:
+            folder = study_folder(build, offset)
+            for cell in ("cdac", *CELL_TEMPLATES):
+                if cell != "integrator":
+                    text = temporaries[netlists / f"{cell}.spice"].read_text()
+                    write_text(text, beside(folder / f"{cell}.spice"))
+            context = dict(contexts["integrator"], input_offset_mv=f"{offset:g}")
+            write_cell(CELL_TEMPLATES["integrator"], context, beside(folder / "integrator.spice"), generator)
+
+        write_text(json.dumps(sizes, indent=2) + "\n", beside(sizes_path))
+        for path, temporary in temporaries.items():
+            os.replace(temporary, path)
     finally:
-        sizes_temporary.unlink(missing_ok=True)
         for temporary in temporaries.values():
             temporary.unlink(missing_ok=True)
     return sizes_path, netlists
+
+
+def write_text(text, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
 
 
 def size(spec_path, build="build"):
@@ -366,6 +413,7 @@ def size(spec_path, build="build"):
     kits.root(kit)
     check_against_kit(spec, kit)
     corners = kits.load_corners(spec["corners"], kit)
+    check_supply(spec, corners)
     generator = f"luabias size {spec_path}"
 
     with tempfile.TemporaryDirectory(prefix="luabias-size-") as runs:
@@ -373,8 +421,8 @@ def size(spec_path, build="build"):
         sizes["amplifier"] = size_amplifier(spec, corners, sizes, build, runs, kit)
         sizes["reset"] = {"w_um": spec["reset.w_um"], "l_um": spec["reset.l_um"]}
 
+    text = table(sizes, enforced_limits(spec, kit))
     sizes_path, netlist_path = write(sizes, build, generator)
-    write_studies(sizes, build, generator)
-    print(table(sizes))
+    print(text)
     print(f"\nwrote {sizes_path} and the netlists in {netlist_path}")
     return sizes

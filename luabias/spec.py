@@ -31,7 +31,6 @@ KEYS = [
     ("switch.min_width_um", float, POSITIVE),
     ("switch.settle_fraction", float, FRACTION),
     ("switch.settle_error", float, BELOW_ONE),
-    ("switch.split_imbalance", float, FRACTION),
     ("reset.w_um", float, POSITIVE),
     ("reset.l_um", float, POSITIVE),
     ("gmid.width_um", float, POSITIVE),
@@ -78,6 +77,9 @@ KEYS = [
     ("amplifier.pull_series", int, POSITIVE),
     ("amplifier.start_units", int, POSITIVE),
 ]
+
+KNOWN = {key for key, _, _ in KEYS}
+SECTIONS = {key.split(".")[0] for key in KNOWN if "." in key}
 
 
 class Spec:
@@ -138,6 +140,35 @@ def checked_list(name, key, value, rule):
     return tuple(numbers)
 
 
+def check_known(name, table):
+    for top, value in table.items():
+        if top in KNOWN:
+            continue
+        if isinstance(value, dict) and top not in SECTIONS:
+            raise LuabiasError(f"{name}: unknown section [{top}]")
+        if top not in SECTIONS:
+            raise LuabiasError(f"{name}: unknown key {top} at the top level")
+        for key in value:
+            if f"{top}.{key}" not in KNOWN:
+                raise LuabiasError(f"{name}: unknown key {key} in [{top}]")
+
+
+def check_supply(name, spec):
+    vdd = spec["supply.vdd"]
+    for key, value in (("supply.vcm", spec["supply.vcm"]), ("VREF (supply.vcm + supply.vstep)", spec.vref)):
+        if value > vdd * (1 + 1e-9):
+            raise LuabiasError(f"{name}: {key} {value:g} V is above supply.vdd {vdd:g} V")
+
+
+def corners_path(name, path, value):
+    corners = Path(value)
+    if not corners.is_absolute():
+        corners = path.parent / corners
+    if not corners.is_file():
+        raise LuabiasError(f"{name}: corners {value} names no file (looked for {corners})")
+    return corners
+
+
 def load(path):
     path = Path(path)
     name = str(path)
@@ -149,6 +180,7 @@ def load(path):
         if not found:
             raise LuabiasError(f"{name}: missing key {key}")
         values[key] = checked(name, key, value, kind, rule)
+    check_known(name, table)
     spec = Spec(path, values)
 
     if not spec["step.min_uv"] <= spec["step.target_uv"] <= spec["step.max_uv"]:
@@ -161,4 +193,8 @@ def load(path):
             f"{name}: cdac.rows x cdac.columns is {spec['cdac.rows'] * spec['cdac.columns']}, "
             f"but {spec['cdac.bits']} bits need {spec.units} units"
         )
+    check_supply(name, spec)
+
+    # a relative corners path is taken from the spec's own folder
+    values["corners"] = corners_path(name, path, values["corners"])
     return spec

@@ -1,21 +1,27 @@
 import json
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from luabias.checks import check_cell
 from luabias.errors import LuabiasError
 from luabias.layout import draw, gds_path
 from luabias.netlist import write_cdac
 
 CASES = Path(__file__).resolve().parent / "cases"
+FAULTS = Path(__file__).resolve().parent / "faults"
 SIZES = CASES / "cdac_sizes.json"
 
 METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
 LABEL = 25
 PIN = 2
 MIM = (36, 0)
+ACTIV = (1, 0)
+PSD = (14, 0)
 
 # inner (row, column) to branch, every other inner place is branch 3
 PATTERN = {(1, 2): 0, (1, 1): 1, (1, 3): 1, (0, 2): 2, (2, 2): 2, (1, 0): 2, (1, 4): 2}
@@ -134,6 +140,139 @@ def test_wider_and_repeated_switches_still_draw(tmp_path):
     assert counts == {"sw_top": 30, "sw_driven": 16}
     assert layout.cell("nmos_w1500_l500") is not None
     assert layout.cell("nmos_w2000_l600") is not None
+
+
+# layout checks on the drawn cdac
+
+def edited_gds(drawn, tmp_path, edit):
+    """The drawn cdac after edit(layout, top), written to tmp_path, and what edit returned."""
+    layout, top = read(drawn[0])
+    result = edit(layout, top)
+    path = tmp_path / "cdac.gds"
+    layout.write(str(path))
+    return path, result
+
+
+def check_failure(path):
+    with pytest.raises(LuabiasError) as raised:
+        check_cell("cdac", path)
+    return str(raised.value)
+
+
+def unit_at(layout, top, row, column):
+    """Instance and MIM box of the unit at a (row, column) of the 5 x 7 grid."""
+    units = []
+    for instance in top.each_inst():
+        region = db.Region(instance.cell.begin_shapes_rec(layout.layer(*MIM)))
+        if not region.is_empty():
+            units.append((instance, region.bbox().transformed(instance.trans)))
+    xs = sorted({box.left for _, box in units})
+    ys = sorted({box.bottom for _, box in units})
+    return next((instance, box) for instance, box in units if (box.left, box.bottom) == (xs[column], ys[row]))
+
+
+def centre(box):
+    return f"({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f}) um"
+
+
+def rewire(layout, top, cut, strap):
+    """Cut the branch 3 unit at row 1 column 2 from its driven trunk, strap it to its branch 2 neighbour, or both."""
+    metal5 = layout.layer(METALS["Metal5"], 0)
+    unit, box = unit_at(layout, top, 1, 2)
+    _, neighbour = unit_at(layout, top, 1, 3)
+    if cut:
+        wires = [shape for shape in top.shapes(metal5).each() if shape.bbox().overlaps(box)]
+        assert len(wires) == 1
+        top.shapes(metal5).erase(wires[0])
+    if strap:
+        top.shapes(metal5).insert(db.Box(box.right - 200, box.bottom, neighbour.left + 200, box.bottom + 300))
+    return f"{unit.cell.name} at {centre(box)}"
+
+
+def test_drawn_layout_passes_the_checks(drawn, capsys):
+    check_cell("cdac", drawn[0])
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(":")[0] for line in lines] == ["cdac wiring", "cdac centroid", "cdac dummy ring",
+                                                      "cdac guard rings"]
+    assert all(": pass" in line for line in lines)
+    assert "(1, 2, 4, 8 units in branches 0, 1, 2 and 3), 20 dummies with both plates on VCM" in lines[0]
+
+
+def test_unit_rewired_to_another_branch_fails(drawn, tmp_path):
+    path, unit = edited_gds(drawn, tmp_path, lambda layout, top: rewire(layout, top, True, True))
+    message = check_failure(path)
+    assert f"{unit} has its driven plate on branch 2 and its top plate on branch 3" in message
+    assert "branch 2 has 5 units, expected 4; branch 3 has 7 units, expected 8" in message
+    assert f"{unit} is on branch 2, its cell name puts it on branch 3" in message
+    assert "branch 2 centroid is" in message
+
+
+def test_unit_on_two_branches_fails(drawn, tmp_path):
+    path, unit = edited_gds(drawn, tmp_path, lambda layout, top: rewire(layout, top, False, True))
+    joined = check_failure(path).split("the driven plates of ")[1].split(" reach branches 2 and 3")[0]
+    assert unit in joined
+
+
+def test_unit_on_no_branch_fails(drawn, tmp_path):
+    path, unit = edited_gds(drawn, tmp_path, lambda layout, top: rewire(layout, top, True, False))
+    assert f"the driven plate of {unit} reaches no DR and DC switch pair" in check_failure(path)
+
+
+def test_swapped_cell_names_pass(drawn, tmp_path, capsys):
+    def swap(layout, top):
+        (first, first_box), (second, second_box) = unit_at(layout, top, 1, 2), unit_at(layout, top, 1, 3)
+        first_cell, second_cell = first.cell_index, second.cell_index
+        first.cell_index, second.cell_index = second_cell, first_cell
+        return centre(first_box), centre(second_box)
+
+    path, places = edited_gds(drawn, tmp_path, swap)
+    check_cell("cdac", path)
+    wiring = capsys.readouterr().out.splitlines()[0]
+    assert wiring.startswith("cdac wiring: pass")
+    assert f"cu_b2 at {places[0]} is on branch 3, its cell name puts it on branch 2" in wiring
+    assert f"cu_b3 at {places[1]} is on branch 2, its cell name puts it on branch 3" in wiring
+
+
+def outer_ring(layout, top, keep):
+    """A p-tap ring around the whole cell, with only the group rings named in keep."""
+    for instance in [instance for instance in top.each_inst() if instance.cell.name.startswith("ring_")]:
+        if instance.cell.name not in keep:
+            instance.delete()
+    inner = top.bbox().enlarged(2000, 2000)
+    outer = inner.enlarged(1000, 1000)
+    sides = [db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+             db.Box(outer.left, inner.top, outer.right, outer.top),
+             db.Box(outer.left, inner.bottom, inner.left, inner.top),
+             db.Box(inner.right, inner.bottom, outer.right, inner.top)]
+    for layer in (ACTIV, PSD):
+        for side in sides:
+            top.shapes(layout.layer(*layer)).insert(side)
+
+
+def test_outer_ring_does_not_stand_in_for_a_group_ring(drawn, tmp_path):
+    path, _ = edited_gds(drawn, tmp_path, lambda layout, top: outer_ring(layout, top, {"ring_top"}))
+    message = check_failure(path)
+    assert ("sw_driven (NMOS) is not enclosed by a closed p-tap ring of its own, "
+            "the nearest one around it also encloses sw_top and 35 unit capacitors") in message
+    assert "sw_top (NMOS)" not in message
+
+
+def test_outer_ring_around_both_group_rings_passes(drawn, tmp_path, capsys):
+    path, _ = edited_gds(drawn, tmp_path, lambda layout, top: outer_ring(layout, top, {"ring_top", "ring_driven"}))
+    check_cell("cdac", path)
+    assert "cdac guard rings: pass" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("script, says", [
+    ("move_unit.py", "branch 3 centroid is"),
+    ("delete_ring.py", "sw_driven (NMOS) is not enclosed by a closed p-tap ring"),
+])
+def test_planted_fault_fails_the_check(drawn, tmp_path, script, says):
+    gds = tmp_path / "build" / "gds" / "cdac.gds"
+    gds.parent.mkdir(parents=True)
+    shutil.copyfile(drawn[0], gds)
+    subprocess.run([sys.executable, str(FAULTS / script)], cwd=tmp_path, check=True, capture_output=True)
+    assert says in check_failure(gds)
 
 
 # bad sizes

@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -6,13 +7,14 @@ import pytest
 from luabias import cli, kit, ngspice
 from luabias.errors import LuabiasError
 from luabias.netlist import BRANCH_UNITS
-from luabias.size import size
+from luabias.size import size, table
 from luabias.sizing import capacitors, switches
 from luabias.sizing.probes import Bench, Probe
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec" / "bias_dac.toml"
 LIMITS = ROOT / "signoff" / "integrator.limits.toml"
+TABLE_CASE = ROOT / "tests" / "cases" / "size_table.json"
 
 # cmim_core in the kit's capacitors_mod.lib: CJ = cap_carea (1.5 fF/um2 at cap_typ, 0.9x at bcs, 1.1x at wcs),
 # CJSW = 40 aF/um, TC1 = 3.6e-6, TC2 = 2e-9, TNOM = 27
@@ -101,12 +103,53 @@ def test_switch_settling(sized):
 
 def test_corner_step_outside_window(tmp_path, monkeypatch, capsys):
     text = SPEC.read_text().replace("min_uv = 60.0\nmax_uv = 90.0", "min_uv = 74.9\nmax_uv = 75.1")
+    text = re.sub(r"^corners = .*$", f'corners = "{LIMITS.as_posix()}"', text, count=1, flags=re.M)
     spec = tmp_path / "spec.toml"
     spec.write_text(text)
     monkeypatch.chdir(ROOT)
     assert cli.main(["size", str(spec), "--build", str(tmp_path / "build")]) == 1
     assert "Cu step outside 74.9 to 75.1 uV at" in capsys.readouterr().err
     assert not (tmp_path / "build").exists()
+
+
+# printed table
+
+TABLE_LIMITS = {
+    "vdd_v": 3.3,
+    "mismatch_pct": 0.4,
+    "plate_um2": 5600.0,
+    "plate_pf": 8.0,
+    "min_width_um": 0.6,
+    "max_width_um": 10.0,
+    "min_step_uv": 60.0,
+    "max_step_uv": 90.0,
+    "min_margin": 1.0,
+    "pair_sigma_mv": 0.5,
+    "load_sigma_mv": 0.5,
+}
+
+
+@pytest.mark.parametrize("step, verdict", [(90.0, "ok"), (90.01, "fails"), (60.0, "ok"), (59.99, "fails")])
+def test_table_step_verdict(step, verdict):
+    sizes = json.loads(TABLE_CASE.read_text())
+    sizes["step_uv"]["ss_hot"] = step
+    rows = {words[0]: words for words in map(str.split, table(sizes, TABLE_LIMITS).splitlines()) if words}
+    assert rows["fF"] == ["fF", "pF", "uV", "Ohm", "Ohm", "fC", "fC", "fC"]
+    assert rows["limit"] == ["limit", "60", "to", "90"]
+    assert rows["tt"][3:5] == ["75.00", "ok"]
+    assert rows["ss_hot"][3:5] == [f"{step:.2f}", verdict]
+
+
+def test_table_limits_beside_figures():
+    sizes = json.loads(TABLE_CASE.read_text())
+    sizes["amplifier"]["offset_sigma_mv"]["load"] = 0.51
+    text = table(sizes, TABLE_LIMITS)
+    assert "mismatch sigma 0.400 % (at most 0.4 %, ok)" in text
+    assert "7.170 pF each at ss_hot (at most 8 pF, ok)" in text
+    assert "W/L 0.6/0.6 um (W 0.6 to 10 um, ok)" in text
+    assert "worst margin 976 at ss_hot (at least 1, ok)" in text
+    assert "VREF 0.65 V (at most VDD 3.3 V, ok)" in text
+    assert "pair 0.46 (at most 0.5, ok), load 0.51 (at most 0.5, fails), floating 0.26" in text
 
 
 # ngspice figures against the model and a direct operating point
@@ -238,20 +281,8 @@ def test_margin_arithmetic():
     assert margin == pytest.approx(2e-6 / (13.8155 * 100e-12), rel=1e-4)
 
 
-def test_residual():
-    result = switches.residual({"tt": 4e-15}, {"tt": 2.5e-15}, 0.1, 15)["tt"]
-    assert result["per_unit_fc"] == pytest.approx(0.4)
-    assert result["per_unit_fraction"] == pytest.approx(0.16)
-    assert result["all_units_fc"] == pytest.approx(6.0)
-    assert result["all_units_fraction"] == pytest.approx(2.4)
-
-
-def test_residual_in_sizes(sized):
+def test_unit_charge_in_sizes(sized):
     sizes, _ = sized
-    residual = sizes["residual"]
-    for corner, figures in residual["per_corner"].items():
-        charge = sizes["switch_top"]["charge_fc"][corner]
-        assert figures["per_unit_fc"] == pytest.approx(residual["split_imbalance"] * charge, rel=1e-5)
-        assert figures["per_unit_fraction"] == pytest.approx(
-            figures["per_unit_fc"] / residual["unit_charge_fc"][corner], rel=1e-5
-        )
+    for corner, charge in sizes["unit_charge_fc"].items():
+        assert charge == pytest.approx(sizes["cu"]["c_ff"][corner] * sizes["vstep_v"], rel=1e-5)
+    assert "residual" not in sizes

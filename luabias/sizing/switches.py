@@ -34,16 +34,3 @@ def check_margins(margins_at):
     if short:
         raise LuabiasError(f"switches do not settle in time, margin below 1 at {', '.join(short)}")
 
-
-def residual(switch_charge_f, unit_charge_f, imbalance, units):
-    """Top-plate charge left per cycle when the split of two equal switches is off by imbalance."""
-    result = {}
-    for corner, charge in switch_charge_f.items():
-        per_unit = imbalance * charge
-        result[corner] = {
-            "per_unit_fc": per_unit * 1e15,
-            "per_unit_fraction": per_unit / unit_charge_f[corner],
-            "all_units_fc": units * per_unit * 1e15,
-            "all_units_fraction": units * per_unit / unit_charge_f[corner],
-        }
-    return result

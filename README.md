@@ -19,7 +19,7 @@ On a fresh machine two commands do all the set-up, from the repository's root:
 |---|---|
 | `luabias size spec/bias_dac.toml` | sizes Cu, Cf, Vstep and the switches from ngspice runs at the corners, and the amplifier and bias from the gm/ID tables; writes build/sizes.json and the netlists |
 | `luabias layout cdac`, `ota`, `bias` | draws the cell from the kit's PCells and runs its layout checks |
-| `luabias check cdac`, `ota` | runs the layout checks on the built GDS (cdac: centroid, dummy ring, guard rings; ota: the input pair's centroid and guard ring, traced by wiring) |
+| `luabias check cdac`, `ota` | runs the layout checks on the built GDS (cdac: wiring of each unit to its branch, centroid, dummy ring, a guard ring of its own for each switch group; ota: the input pair's centroid and guard ring, traced by wiring) |
 | `luabias signoff integrator` | runs `signoff run signoff/integrator.toml` |
 | `luabias sim BENCH --corners tt,ss_hot,ff_cold --mc N --seed S` | runs benches/BENCH.sp on the built netlists, one worker a corner, with N mismatch samples; prints a table and writes build/sim/BENCH/results.json |
 | `luabias views` | not built yet |
