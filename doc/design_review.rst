@@ -86,3 +86,61 @@ Each case below holds for the plan as written. None of the parts it concerns is 
      - A change of one target connects all eight channels under RST, so the seven unchanged electrodes are pulled to VCM and recover only when the ramp reaches their codes, up to 0.45 s later at code 1.
      - The all-channel write is used only at power-up. After a target change only the changed channels join, one per cycle, at their new codes.
      - Not built yet. Project row bias_dac target_change (a refresh bench case of one changed target), pending.
+
+Findings of the review of cdac
+------------------------------
+
+cdac and ``luabias size`` were tried as a new user would, and the extracted cdac was simulated a second time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - The extracted cdac stepped up by more than it stepped down (down/up 0.884 at code 1), and its code 15 step was 6.5 % above 15 times code 1. The schematic matched within 0.3 %.
+     - The top-plate wires cross the TS rails as they cross the TC rails, and two VCM shields in every channel keep them off the bottom-plate wires (reference manual, Layout of cdac).
+     - Bench cdac_step on the extracted cdac at three corners, with the project rows cdac_step_down_up_low and _high and cdac_step_ratio15_up and _down, low and high, in signoff/integrator.toml.
+   * - F2
+     - With an idealised amplifier, OUT drifted at code 0 by up to 2.3 uV a cycle, and the code 1 step depended on the time step.
+     - Every integrating bench uses the gear method and prints its code-0 drift per cycle.
+     - The goal on cdac_step.drift_pct (under 1 %) in signoff. The integrator's step bench prints drift_pct as well; at ss_hot it reads 1.18 % on the schematic, which stands as a miss in the reference manual (Integrator) until the step bench runs in signoff.
+   * - F3
+     - The layout check took a unit's branch from its cell name. A rewired unit with its old name passed, swapped names failed with no change of the circuit, and an outer p-tap ring around the array would have hidden a deleted switch-group ring.
+     - The check traces each unit's plates to the switches of its branch, and each switch group needs a ring that encloses no other group and no unit.
+     - tests/test_layout.py: a rewired unit with its old name fails, swapped names pass, an outer ring with one group ring removed fails.
+   * - F4
+     - ``luabias size`` printed a residual switch charge from an assumed 10 % split imbalance, which no run supported and which predicted a step near 91 uV at ff_cold.
+     - The assumption and its column are gone. The table prints the switch charge against the unit's charge, and the step bench measures what is left of it.
+     - tests/test_sizing.py (no residual in the sizes).
+   * - U1
+     - The package needs Python 3.11 for tomllib.
+     - README and pyproject.toml state 3.11.
+     - tests/test_spec.py (requires-python is at least 3.11).
+   * - U2
+     - supply.vdd was read and never used.
+     - A spec whose supply.vdd differs from the VDD of the typical corner is refused.
+     - tests/test_spec.py (3.2 V and 3.4 V refused, nothing written).
+   * - U3
+     - VREF above VDD failed with a switch width of 644638 um.
+     - VCM and VREF above supply.vdd are refused by name before any sizing.
+     - tests/test_spec.py (VREF at VDD passes, 10 mV above fails).
+   * - U4
+     - The spec's corners path was taken from the working folder.
+     - It is taken from the spec's own folder, and a missing file names the key.
+     - tests/test_spec.py (a spec in another folder, a missing corners file).
+   * - U5
+     - An unknown key in the spec was ignored.
+     - An unknown key or section is refused with its name.
+     - tests/test_spec.py (five misspellings refused, nothing written).
+   * - U6
+     - The sizing table had no units on Ron and no verdicts.
+     - Every column has its unit, and every figure that the sizing limits is printed with its limit and a verdict.
+     - tests/test_sizing.py (steps of 60.00 and 90.00 uV are ok, 59.99 and 90.01 uV fail).
+   * - U7
+     - The manual compared Cu with the plan.
+     - The manual gives Cu's figure and its reason from the kit's mismatch model.
+     - Reference manual, cdac.

@@ -101,21 +101,68 @@ Cf is five plates of 65.86 um square (4338 um2 each). The Cu step in this table 
 Layout of cdac
 --------------
 
-``luabias layout cdac`` draws the kit's cmim and nmosHV PCells into a device library through KLayout and places and routes them with gdstk. The 35 units sit on a pitch of 6.76 um. Each top plate leaves on its own Metal4 wire in the gap to the right of its column and runs up to its switch pair in the row above the array, inside its own p-tap guard ring. The bottom plates leave on Metal5 on the left of each column and run down to one rail per branch, which feeds the driven-plate switches in the row below the array, inside a second guard ring. Top-plate and bottom-plate wires never share a gap. The dummies have both plates joined and tied to VCM.
+``luabias layout cdac`` draws the kit's cmim and nmosHV PCells into a device library through KLayout and places and routes them with gdstk. The 35 units sit on a pitch of 7.76 um. Each top plate leaves on its own Metal4 wire in the channel to the right of its column and runs up to its switch pair in the row above the array, inside its own p-tap guard ring. The bottom plates leave on Metal5 on the left of each column and run down to one rail per branch, which feeds the driven-plate switches in the row below the array, inside a second guard ring. Every channel holds two Metal4 shields tied to VCM, one along the plate edge and one between the top-plate and bottom-plate wires. The dummies have both plates joined and tied to VCM.
 
-.. list-table:: cdac layout (``signoff run signoff/integrator.toml``)
+The TS gate rails mirror the TC rails about the drains of the switch pairs, and each top-plate wire runs on past its drain by as far as it came up from the array. Every top-plate wire therefore crosses the TS rails as it crosses the TC rails. A difference between the two couplings adds the same charge to every packet in both directions, because the gate swings between the phases whatever the direction, so the extracted cell stepped up by more than it stepped down. The first layout ran the top-plate wires across the four TC rails below the pairs and never near the TS rails above them, with 2.52 fF from the top nodes to the TC lines against 0.37 fF to the TS lines. The top-plate wires also ran beside the bottom-plate wires of the same channel, with 5.2 fF of uneven coupling to the driven plates, which raised the code 15 step by 6.5 %. The shields and the mirrored rails cost one micron of pitch (2653 um2 before, 3520 um2 now).
+
+.. list-table:: cdac layout (``signoff run signoff/integrator.toml``, and ``signoff extract signoff/integrator.toml cdac`` for the couplings)
    :header-rows: 1
 
    * - figure
-     - value
+     - first layout
+     - now
    * - area
      - 2653 um2 (48.5 um x 54.8 um)
+     - 3520 um2 (54.5 um x 64.6 um)
    * - devices matched in LVS
      - 95 (35 cap_cmim, 60 sg13_hv_nmos)
+     - 95
    * - extracted wiring capacitance
      - 290 fF
+     - 377 fF
+   * - top nodes to TC lines, to TS lines (sum over the units)
+     - 2.52 fF, 0.37 fF
+     - 2.48 fF, 2.41 fF
+   * - top node T1 to TC0, to TS0
+     - 0.108 fF, 0.024 fF
+     - 0.108 fF, 0.107 fF
+   * - largest coupling of a top node to another branch's driven plate
+     - 0.23 fF (D3 to T5)
+     - 0.05 fF (D3 to T4)
 
-Neighbouring top-plate wires in one gap couple by up to 4.7 fF (T11 to T6 and T10 to T3). Both nodes sit at VCM or at SUM, which are a few millivolts apart, so this coupling adds to the parasitic capacitance of T rather than moving charge. The largest coupling from a driven plate to another branch's top plate is 0.23 fF (D3 to T5), about 2 % of a unit, and it acts only while both branches are selected. Each top-plate wire also couples to the driven plate of its own branch, by 0.41 fF for the unit of B0 and by 0.47 fF to 0.87 fF for the units of B3. That coupling adds to Cin, and in the extracted netlist it raises branch 3's capacitance against eight times branch 0's by 2.2 % (branch 2 by 0.9 %). The ratio rows allow 10 %, and the step bench will measure the ratios after extraction.
+Each top-plate wire still couples to the driven plate of its own branch, by 0.41 fF for the unit of B0 and by 0.41 fF to 0.47 fF for the units of B3. That coupling adds to Cin. Neighbouring top-plate wires couple by up to 5.5 fF (T5 to T8). Both nodes sit at VCM or at SUM, which are a few millivolts apart, so this coupling adds to the parasitic capacitance of T rather than moving charge.
+
+The bench ``cdac_step`` runs the extracted cdac at the three corners with bench elements around it: an ideal Cf of 32.58 pF, an amplifier idealised as a VCVS of gain 1e3 and ideal gate drives with 1 ns edges. It prints the up and down steps at codes 1 and 15 over three cycles each and the code-0 drift, and its project rows in signoff/integrator.toml hold the down/up ratio at code 1 within 0.99 to 1.01 and the code 15 steps within 0.98 to 1.02 of 15 times code 1, with a goal on the drift of under 1 % of the code 1 step.
+
+.. list-table:: cdac_step on the extracted cdac (``signoff sim signoff/integrator.toml cdac_step``)
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - first layout, tt / ss_hot / ff_cold
+     - now, tt / ss_hot / ff_cold
+   * - code 1 up, uV
+     -
+     - 82.81 / 90.39 / 75.23
+     - 78.06 / 85.34 / 70.94
+   * - down_up_ratio
+     - 0.99 to 1.01
+     - 0.8845 / 0.8843 / 0.8850
+     - 0.9987 / 0.9959 / 0.9988
+   * - ratio15_up
+     - 0.98 to 1.02
+     - 1.0651 / 1.0598 / 1.0677
+     - 1.0075 / 1.0051 / 1.0070
+   * - ratio15_down
+     - 0.98 to 1.02
+     - 0.9992 / 0.9976 / 1.0019
+     - 1.0026 / 1.0023 / 1.0020
+   * - drift_pct
+     - goal under 1
+     - 0.002 / 0.13 / 0.000
+     - 0.002 / 0.14 / 0.000
+
+The schematic cdac on the same bench (``--schematic``) gives a down/up ratio of 0.9965 to 0.9992 and code 15 ratios within 0.2 % of 1. In runs of the same bench whose decks are not kept in the repository, adding the first layout's extracted couplings from the top nodes to the TC and TS lines to the schematic alone gave a down/up ratio of 0.892, and adding only the couplings from the top nodes to the driven plates gave code 15 ratios of 1.038 and 1.036, so the two couplings account for both errors.
 
 Layout checks
 -------------

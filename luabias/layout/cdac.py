@@ -235,10 +235,15 @@ class Array:
         wire = wire_width("Metal4")
         self.track_pitch = wire + rule("Mn_b")
         space = wide_space("Metal5")
-        first_top = space + wire // 2
+
+        # a top track couples to every driven plate and track that it passes, so VCM shields run along the plate
+        # edge and between the top and driven tracks. The top row, which passes no other unit, takes the first
+        # top track.
+        first_top = space + wire // 2 + self.track_pitch
         self.top_tracks = [first_top + index * self.track_pitch for index in range(INNER_ROWS)]
         top_right = max(space + unit.island, self.top_tracks[-1] + wire // 2)
-        first_driven = top_right + space + wire // 2
+        self.shields = [space + wire // 2, top_right + space + wire // 2]
+        first_driven = self.shields[-1] + self.track_pitch
         self.driven_tracks = [first_driven + index * self.track_pitch for index in range(INNER_ROWS)]
         channel = self.driven_tracks[-1] + wire // 2
 
@@ -261,7 +266,7 @@ class Array:
         return channel * self.pitch + self.unit.plate.x1
 
     def top_track(self, row, column):
-        return self.channel_left(column) + self.top_tracks[row - 1]
+        return self.channel_left(column) + self.top_tracks[INNER_ROWS - row]
 
     def driven_track(self, row, column):
         return self.channel_left(column - 1) + self.driven_tracks[row - 1]
@@ -372,6 +377,15 @@ class Cdac:
                 y = row * array.pitch + unit.mim.height
                 canvas.box("Metal5", Box(x - half, y, x + half, y + array.pitch))
 
+        # shields, tied to the straps of the top and bottom dummy rows
+        low, high = array.centre_y(0), array.centre_y(ROWS - 1)
+        for channel in range(COLUMNS - 1):
+            for shield in array.shields:
+                x = array.channel_left(channel) + shield
+                canvas.wire("Metal4", x, low, x, high)
+                canvas.stack(x, low, "Metal4", "Metal5")
+                canvas.stack(x, high, "Metal4", "Metal5")
+
         top_trunks.sort()
         return top_trunks, driven_trunks
 
@@ -382,17 +396,22 @@ class Cdac:
         drains = []
         for x, y, number, branch, column, row in trunks:
             middle = self.array.channel_left(column) + self.array.top_tracks[INNER_ROWS // 2]
-            wanted = middle + (row - 1 - INNER_ROWS // 2) * step
+            wanted = middle + (INNER_ROWS - row - INNER_ROWS // 2) * step
             drains.append(wanted if not drains else max(wanted, drains[-1] + step))
         self.group_top = Group("top", [pair] * len(drains), [drain - pair.drain[0] for drain in drains])
 
         self.levels, count = fan_levels([trunk[0] for trunk in trunks], drains)
         first = self.array.top + wide_space("Metal5") + self.wire // 2
         self.level_y = [first + level * self.pitch for level in range(count)]
-        self.rail_tc = [self.level_y[-1] + self.pitch * (1 + branch) for branch in range(4)]
+
+        # the jogs stay two margins below the TC rails, because the stubs above the drains have no jogs to
+        # mirror them
+        self.rail_tc = [self.level_y[-1] + 2 * self.margin + branch * self.pitch for branch in range(4)]
         self.top_y = self.rail_tc[-1] + self.wire // 2 + self.margin - self.group_top.outer.y0
-        above = self.top_y + self.group_top.outer.y1 + self.margin + self.wire // 2
-        self.rail_ts = [above + branch * self.pitch for branch in range(4)]
+
+        # the TS rails mirror the TC rails about the drains, so that each top node sees its TC and TS lines alike
+        self.mirror_y = self.top_y + self.group_top.drain(0)[1]
+        self.rail_ts = [2 * self.mirror_y - rail for rail in self.rail_tc]
 
     def place_driven(self, trunks):
         """Pairs in a row below the array, each drain clear of the driven trunks that it runs beside."""
@@ -439,6 +458,9 @@ class Cdac:
                 canvas.wire("Metal4", x, y, x, jog)
                 canvas.wire("Metal4", x, jog, drain_x, jog)
                 canvas.wire("Metal4", drain_x, jog, drain_x, drain_y)
+
+            # past the drain the trunk goes on as far again, so it crosses the TS rails as it crosses the TC rails
+            canvas.wire("Metal4", drain_x, drain_y, drain_x, 2 * self.mirror_y - self.array.top)
             canvas.label("Metal4", f"T{number}", x, y + self.pitch, pin=False)
 
     def route_driven(self, trunks):
