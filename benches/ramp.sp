@@ -16,7 +16,10 @@ cl out 0 150p
 .nodeset v(out)=0.4 v(xdut.sum)=0.4 v(xdut.pb)=2.2 v(xdut.nb)=0.9
 
 .control
-option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear
+* the kit's MOS models put no gmin across their junctions, so the control's stack nodes float between two
+* off devices and the operating point in reset fails; 1 pS from every node holds them, and the
+* 0.2 uV a cycle that it draws from SUM only tilts the line that the deviation is taken from
+option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear rshunt=1e12
 tran 10n 1625u 0 100n
 * OUT before the phase 2 of cycles 1 to 101; the first packet integrates in cycle 1
 let relative = v(out) - 0.4

@@ -20,13 +20,14 @@ cl out 0 150p
 .nodeset v(xdut.pb)=2.2 v(xdut.nb)=0.9
 
 .control
-option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear
 * kept before any analysis, so that destroy leaves it: reference step, low, high, bottom end, top end
 let state = vector(5)
 
 * local step at a level: OUT before phase 2 of cycles 1 and 4, three packets apart
 alterparam level = 1.65
+* reset parses the circuit again and drops the options, so they follow every reset
 reset
+option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear
 tran 10n 73u 0 100n
 meas tran first find v(out) at = 24.8u
 meas tran last find v(out) at = 72.8u
@@ -40,6 +41,7 @@ while state[2] - state[1] > 0.01
   let probe = (state[1] + state[2]) / 2
   alterparam level = $&probe
   reset
+  option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear
   tran 10n 73u 0 100n
   meas tran first find v(out) at = 24.8u
   meas tran last find v(out) at = 72.8u
@@ -60,6 +62,7 @@ while state[2] - state[1] > 0.01
   let probe = (state[1] + state[2]) / 2
   alterparam level = $&probe
   reset
+  option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear
   tran 10n 73u 0 100n
   meas tran first find v(out) at = 24.8u
   meas tran last find v(out) at = 72.8u

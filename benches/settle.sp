@@ -19,20 +19,29 @@ cl out 0 150p
 .nodeset v(xdut.pb)=2.2 v(xdut.nb)=0.9
 
 .control
-option reltol=1e-6 vntol=1e-10 abstol=1e-13 method=gear
+option reltol=1e-4 vntol=1e-9 method=gear
 foreach load 100p 150p 300p
   alter cl $load
-  tran 10n 33u 0 20n
-  * phase 2 of cycle 1 runs from 25 us to 33 us
-  meas tran start find v(out) at = 24.9u
-  let moved = v(out) - start
-  * measured on the change alone, because meas keeps 7 digits and 1 uV of 1.65 V is a whole band
-  meas tran final avg moved from = 32u to = 32.9u
-  let band = 1e-3 * abs(final)
+  tran 10n 33u 0 50n
+  * sampled against mid-scale, because meas keeps 7 digits and 1 uV of 1.65 V is a whole band
+  let relative = v(out) - 1.65
+
+  * the code 15 packet of cycle 1 integrates in its phase 2, from 25 us to 33 us
+  meas tran before find relative at = 16.9u
+  meas tran start find relative at = 24.9u
+  meas tran end find relative at = 32.9u
+  let moved = relative - start
+  let final = end - start
+  * the top-plate switches take their channel charge back from SUM as phase 2 opens, so OUT
+  * moves by more than the packet within the phase; the band is 0.1 % of the packet of the whole cycle
+  let packet = end - before
+  let band = 1e-3 * abs(packet)
   let error = abs(moved - final)
   meas tran last when error = band fall = last
   let settle = (last - 25e-6) * 1e6
+  let packet_uv = packet * 1e6
   echo settle_{$load}_us = $&settle
+  echo packet_{$load}_uv = $&packet_uv
   destroy
 end
 .endc

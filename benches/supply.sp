@@ -1,8 +1,8 @@
-* integrator supply current: mean over 8 cycles at code 15 from mid-scale, then over 8 cycles in reset; the larger is printed
+* integrator supply current: mean over 4 cycles at code 15 from mid-scale, then over 4 cycles in reset; the larger is printed
 vdd vdd 0 {vdd}
 vref vref 0 0.65
 vcm vcm 0 0.40
-vrst rst 0 pwl(0 0 145u 0 145.005u {vdd})
+vrst rst 0 pwl(0 0 81u 0 81.005u {vdd})
 vclk clk 0 pulse(0 {vdd} 1u 5n 5n 7.995u 16u)
 vup up 0 {vdd}
 vb0 b0 0 {vdd}
@@ -21,9 +21,9 @@ cl out 0 150p
 .control
 option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear
 let currents = vector(2)
-tran 10n 289u 0 50n
-meas tran running avg i(vdd) from = 17u to = 145u
-meas tran resting avg i(vdd) from = 161u to = 289u
+tran 10n 161u 0 50n
+meas tran running avg i(vdd) from = 17u to = 81u
+meas tran resting avg i(vdd) from = 97u to = 161u
 let currents[0] = -running * 1e6
 let currents[1] = -resting * 1e6
 let running_ua = currents[0]

@@ -68,6 +68,8 @@ Benches
 
 Every bench instantiates ``integrator`` by name and drives it with ideal sources, 150 pF on OUT. The transient benches start from ``.ic`` on OUT and SUM and set the control's code flops to 0 and its reset flop to the released state, because with RST low and CLK static the flops could rest in either state. They carry ``.nodeset`` values for PB and NB, without which the first Newton steps drive the rppd model far enough to print warnings.
 
+In reset the operating point does not converge from a flat start. Newton reaches NaN in the control's inverters and the transient operating point then stops with a time step too small at the clock input inverter. The noise and ramp benches, which start in reset, therefore set a shunt of 1 pS from every node to ground (``rshunt=1e12``), and both then converge. The likely cause is the stack nodes of the control that float between two off devices, as with the control's own benches. In the ramp bench the shunt draws about 0.2 uV a cycle from SUM (0.4 V over 1e12 Ohm into 32.6 pF), which tilts the ramp without bending it, and the deviation is taken from the fitted line. The other transient benches start with RST low and the control's flops held by ``.ic``, and converge without a shunt. The range bench sets its options again after every ``reset``, because ngspice's ``reset`` parses the circuit again and returns every option to its default.
+
 .. list-table:: Integrator benches
    :header-rows: 1
 
@@ -82,7 +84,7 @@ Every bench instantiates ``integrator`` by name and drives it with ideal sources
      - RST high, CLK static; .noise at OUT over two sweeps that end exactly on 10 kHz and 31 kHz
    * - supply
      - idd_running_ua, idd_reset_ua, idd_ua
-     - mean VDD current over 8 cycles at code 15 from mid-scale, then over 8 cycles in reset
+     - mean VDD current over 4 cycles at code 15 from mid-scale, then over 4 cycles in reset
    * - range
      - range_low_v, range_high_v, range_v
      - .ic sets the level, 3 packets at code 8 give the local step, bisection to 10 mV at each end against 5 % of the mid-scale step
@@ -91,7 +93,7 @@ Every bench instantiates ``integrator`` by name and drives it with ideal sources
      - 100 cycles at code 1 from reset, largest deviation from the least-squares line
    * - settle
      - settle_100p_us, settle_150p_us, settle_300p_us
-     - one code 15 step from mid-scale, time to 0.1 % within phase 2
+     - a code 15 packet from mid-scale; the time from the start of phase 2 until OUT stays within 0.1 % of the whole cycle's packet around its value at the end of the phase
 
 tests/test_step_precision.py runs the step bench on an integrator built from ideal elements (tests/cases/ideal_integrator, ideal switches, a VCVS of gain 1e5): it reads 74.99 uV against Cu (VREF - VCM) / Cf = 75.00 uV, ratios within 1e-5 of 1 and no drift. An earlier version of the bench sampled OUT itself and read 74.00 uV and ratios of 1.0135, because ``meas`` keeps 7 digits. With reltol = 1e-3 the ideal integrator still reads 74.99 uV; the 17 % error of the feasibility deck needs transistor switches, so that test stays in as an expected failure.
 
