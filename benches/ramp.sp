@@ -18,7 +18,8 @@ cl out 0 150p
 .control
 * the kit's MOS models put no gmin across their junctions, so the control's stack nodes float between two
 * off devices and the operating point in reset fails; 1 pS from every node holds them, and the
-* 0.2 uV a cycle that it draws from SUM only tilts the line that the deviation is taken from
+* 0.3 uV a cycle that it draws from SUM and the top plate tilts the line, which raises ramp_step_uv by
+* 0.4 %, and leaves the deviation from that line alone
 option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear rshunt=1e12
 tran 10n 1625u 0 100n
 * OUT before the phase 2 of cycles 1 to 101; the first packet integrates in cycle 1

@@ -53,7 +53,8 @@ def deck(plan, corner, options, max_step, short_chains, folder):
         text = source.read_text().replace("w=0.6u l=4.0u", "w=0.6u l=0.6u").replace("w=1.2u l=4.0u", "w=1.2u l=0.5u")
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "clockgen.spice").write_text(text)
-        lines = [f".include {folder / 'clockgen.spice'}" if line == f".include {source}" else line for line in lines]
+        copy = (folder / "clockgen.spice").resolve()
+        lines = [f".include {copy}" if line == f".include {source}" else line for line in lines]
     lines = [line for line in lines if not re.match(r"^vb[0-3]\s", line, re.I) and not line.startswith("+")]
     index = next(i for i, line in enumerate(lines) if line.lower().startswith("vup"))
     lines[index:index] = CODES
@@ -76,7 +77,13 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--netlists", default="build/netlist")
     parser.add_argument("--build", default="build")
+    parser.add_argument("--variants", default=",".join(VARIANTS), help="comma-separated, from " + ", ".join(VARIANTS))
     args = parser.parse_args(argv)
+    chosen = args.variants.split(",")
+    unknown = [name for name in chosen if name not in VARIANTS]
+    if unknown:
+        print(f"step_options: unknown variant {unknown[0]}", file=sys.stderr)
+        return 1
 
     try:
         plan = sim.plan("step", corners=args.corner, netlists=args.netlists, build=args.build)
@@ -84,11 +91,12 @@ def main(argv=None):
         variables = ngspice.environment()
         program = ngspice.executable(variables)
         root = plan.folder() / "step_options"
-        if root.exists():
-            shutil.rmtree(root)
+        for name in chosen:
+            if (root / name).exists():
+                shutil.rmtree(root / name)
         decks = {
-            name: deck(plan, corner, options, max_step, short, root / name)
-            for name, (options, max_step, short) in VARIANTS.items()
+            name: deck(plan, corner, *VARIANTS[name], root / name)
+            for name in chosen
         }
     except LuabiasError as error:
         print(f"step_options: {error}", file=sys.stderr)

@@ -68,7 +68,7 @@ Benches
 
 Every bench instantiates ``integrator`` by name and drives it with ideal sources, 150 pF on OUT. The transient benches start from ``.ic`` on OUT and SUM and set the control's code flops to 0 and its reset flop to the released state, because with RST low and CLK static the flops could rest in either state. They carry ``.nodeset`` values for PB and NB, without which the first Newton steps drive the rppd model far enough to print warnings.
 
-In reset the operating point does not converge from a flat start. Newton reaches NaN in the control's inverters and the transient operating point then stops with a time step too small at the clock input inverter. The noise and ramp benches, which start in reset, therefore set a shunt of 1 pS from every node to ground (``rshunt=1e12``), and both then converge. The likely cause is the stack nodes of the control that float between two off devices, as with the control's own benches. In the ramp bench the shunt draws about 0.2 uV a cycle from SUM (0.4 V over 1e12 Ohm into 32.6 pF), which tilts the ramp without bending it, and the deviation is taken from the fitted line. The other transient benches start with RST low and the control's flops held by ``.ic``, and converge without a shunt. The range bench sets its options again after every ``reset``, because ngspice's ``reset`` parses the circuit again and returns every option to its default.
+In reset the operating point does not converge from a flat start. Newton reaches NaN in the control's inverters and the transient operating point then stops with a time step too small at the clock input inverter. The noise and ramp benches, which start in reset, therefore set a shunt of 1 pS from every node to ground (``rshunt=1e12``), and both then converge. The likely cause is the stack nodes of the control that float between two off devices, as with the control's own benches. In the ramp bench the shunt draws about 0.3 uV a cycle from SUM and the selected top plate (0.4 V over 1e12 Ohm), which tilts the ramp without bending it. ramp_step_uv reads 0.4 % high for it, and the deviation is taken from the fitted line. The other transient benches start with RST low and the control's flops held by ``.ic``, and converge without a shunt. The range bench sets its options again after every ``reset``, because ngspice's ``reset`` parses the circuit again and returns every option to its default.
 
 .. list-table:: Integrator benches
    :header-rows: 1
@@ -254,7 +254,35 @@ The control's benches need ``method=gear maxord=1``, a shunt of 1e10 Ohm on ever
 
 The step prediction is the capacitor ratio with the typical loop gain. It leaves out the residual charge of the switches, which is most of the difference. tests/test_predict.py holds both predictions within 25 % against the ideal integrator's step and the amplifier's noise bench, and prints a miss rather than failing.
 
-Not run yet
------------
+Run time
+--------
 
-The step bench takes about 14 minutes of one core at tt on the schematic (841 s on an otherwise quiet machine, 2376 s for the three corners in parallel on a loaded one), against a budget of 90 s on the extracted netlist. Most of the time goes into evaluating the 427 PSP devices, of which the control holds 312, at about 3200 time points a cycle (a three-cycle run with ngspice's rusage). So the 40 mismatch samples of the step bench and the range and ramp benches have not been run, and the integrator's benches are not in signoff/integrator.toml yet; their rows stay in signoff/pending. The settling bench ran (``luabias sim settle --corners tt,ss_hot,ff_cold``, 1178 s) and printed 4.58, 4.20 and 3.84 us at tt, 6.92, 6.80 and 6.62 us at ss_hot and 3.43, 3.18 and 2.69 us at ff_cold for 100, 150 and 300 pF. These times are not valid yet. The change of OUT over the measured phase 2 came out -0.38 mV at tt, +0.02 mV at ss_hot and -0.67 mV at ff_cold, where code 15 should step by about +1.15 mV, and the cause has not been traced. The first run of the supply bench, with ngspice's default tolerances, stopped at 25 us at tt and ff_cold with a time step too small at the control's clock input inverter, and it now uses the step bench's tolerances.
+The step bench takes about 14 minutes of one core at tt on the schematic (841 s on an otherwise quiet machine), against a budget of 90 s on the extracted netlist. ``benchmarks/step_options.py`` runs the step deck cut to three and a half cycles (two at code 0, one at code 1) with ngspice's ``rusage`` under several sets of options. Its run times were taken on a machine loaded with about 20 other ngspice runs, so only the time points compare.
+
+.. list-table:: Step deck cut to three and a half cycles at tt (``python benchmarks/step_options.py``)
+   :header-rows: 1
+
+   * - variant
+     - accepted time points
+     - code 1 step, uV
+     - code 0 drift, uV a cycle
+   * - the bench's options (reltol = 1e-4, vntol = 1e-9, chgtol = 1e-17, gear, steps of at most 50 ns)
+     - 10885
+     - 76.882
+     - 0.0049
+   * - the same with steps of at most 200 ns
+     - 10034
+     - 76.857
+     - 0.0009
+   * - chgtol at its default of 1e-14
+     - 4057
+     - 76.587
+     - -0.0029
+   * - chgtol at its default and trtol = 70
+     - 2192
+     - 95.137
+     - 0.4237
+
+A looser truncation error (trtol = 70) resolves the switch edges too coarsely and reads the step 24 % high, which is probably the error that the plan's feasibility table found at reltol = 1e-3. chgtol at its default takes 2.7 times fewer points and reads the step 0.4 % lower. In three runs of the whole 20-cycle bench with chgtol at its default, whose decks were not kept, two stopped with a time step too small at the control's clock input inverter, one with steps of at most 200 ns and one with rshunt = 1e12 added as well, so the bench keeps its options. A profile of a two-cycle run with ngspice's ``rusage`` (deck not kept) gave 26162 Newton iterations for 5936 accepted points, with 87 of 105 s spent loading the devices. Most points fall within about 55 ns of each clock edge, where the control's nodes and the switches move one after another. At that cost per iteration, 20 cycles would fit in 90 s only with about 250 points a cycle, fewer than the 320 that the 50 ns step limit alone gives, so the budget cannot be met with the control at transistor level.
+
+The step, range, ramp and settle benches are therefore not in signoff/integrator.toml, whose 40 samples of step alone would take about 10 hours of one core. Their rows stay in signoff/pending with the figures of ``luabias sim`` below. The noise and supply benches run in signoff on the schematic.
