@@ -16,8 +16,8 @@ cl out 0 150p
 .nodeset v(out)=0.4 v(xdut.sum)=0.4 v(xdut.pb)=2.2 v(xdut.nb)=0.9
 
 .control
-* the kit's MOS models put no gmin across their junctions, so the control's stack nodes float between two
-* off devices and the operating point fails; 1 pS from every node holds them
+* the operating point in reset does not converge without a path to ground from every node, probably for
+* the control's stack nodes that float between two off devices; 1 pS from every node gives one
 option rshunt=1e12
 op
 let offsets = vector(2)

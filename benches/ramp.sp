@@ -16,8 +16,8 @@ cl out 0 150p
 .nodeset v(out)=0.4 v(xdut.sum)=0.4 v(xdut.pb)=2.2 v(xdut.nb)=0.9
 
 .control
-* the kit's MOS models put no gmin across their junctions, so the control's stack nodes float between two
-* off devices and the operating point in reset fails; 1 pS from every node holds them, and the
+* the operating point in reset does not converge without a path to ground from every node, probably for
+* the control's stack nodes that float between two off devices; 1 pS from every node gives one, and the
 * 0.3 uV a cycle that it draws from SUM and the top plate tilts the line, which raises ramp_step_uv by
 * 0.4 %, and leaves the deviation from that line alone
 option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear rshunt=1e12
