@@ -257,7 +257,7 @@ The step prediction is the capacitor ratio with the typical loop gain. It leaves
 Run time
 --------
 
-The step bench takes about 14 minutes of one core at tt on the schematic (841 s on an otherwise quiet machine), against a budget of 90 s on the extracted netlist. ``benchmarks/step_options.py`` runs the step deck cut to three and a half cycles (two at code 0, one at code 1) with ngspice's ``rusage`` under several sets of options. Its run times were taken on a machine loaded with about 20 other ngspice runs, so only the time points compare.
+The step bench takes about 14 minutes of one core at tt on the schematic (841 s on an otherwise quiet machine), against a budget of 90 s on the extracted netlist. ``benchmarks/step_options.py`` runs the step deck cut to three and a half cycles (two at code 0, one at code 1) with ngspice's ``rusage`` under several sets of options. Its run times were taken on a machine loaded with about 20 other ngspice runs, so only the time points compare. The last variant ran in a second call with ``--variants short_delay_chains``.
 
 .. list-table:: Step deck cut to three and a half cycles at tt (``python benchmarks/step_options.py``)
    :header-rows: 1
@@ -282,7 +282,11 @@ The step bench takes about 14 minutes of one core at tt on the schematic (841 s 
      - 2192
      - 95.137
      - 0.4237
+   * - the bench's options, with the control's slow inverters at the rated lengths (which breaks the phase gap)
+     - 7617
+     - 76.786
+     - -0.0064
 
-A looser truncation error (trtol = 70) resolves the switch edges too coarsely and reads the step 24 % high, which is probably the error that the plan's feasibility table found at reltol = 1e-3. chgtol at its default takes 2.7 times fewer points and reads the step 0.4 % lower. In three runs of the whole 20-cycle bench with chgtol at its default, whose decks were not kept, two stopped with a time step too small at the control's clock input inverter, one with steps of at most 200 ns and one with rshunt = 1e12 added as well, so the bench keeps its options. A profile of a two-cycle run with ngspice's ``rusage`` (deck not kept) gave 26162 Newton iterations for 5936 accepted points, with 87 of 105 s spent loading the devices. Most points fall within about 55 ns of each clock edge, where the control's nodes and the switches move one after another. At that cost per iteration, 20 cycles would fit in 90 s only with about 250 points a cycle, fewer than the 320 that the 50 ns step limit alone gives, so the budget cannot be met with the control at transistor level.
+A looser truncation error (trtol = 70) resolves the switch edges too coarsely and reads the step 24 % high, which is probably the error that the plan's feasibility table found at reltol = 1e-3. chgtol at its default takes 2.7 times fewer points and reads the step 0.4 % lower. In three runs of the whole 20-cycle bench with chgtol at its default, whose decks were not kept, two stopped with a time step too small at the control's clock input inverter, one with steps of at most 200 ns and one with rshunt = 1e12 added as well, so the bench keeps its options. A profile of a two-cycle run with ngspice's ``rusage`` (deck not kept) gave 26162 Newton iterations for 5936 accepted points, with 87 of 105 s spent loading the devices. Most points fall within about 55 ns of each clock edge, where the control's nodes and the switches move one after another. At that cost per iteration, 20 cycles would fit in 90 s only with about 250 points a cycle, fewer than the 320 that the 50 ns step limit alone gives, so the budget cannot be met with the control at transistor level. The control's twenty slow inverters account for 30 % of the points, so a shorter delay line would not close the gap either.
 
 The step, range, ramp and settle benches are therefore not in signoff/integrator.toml, whose 40 samples of step alone would take about 10 hours of one core. Their rows stay in signoff/pending with the figures of ``luabias sim`` below. The noise and supply benches run in signoff on the schematic.
