@@ -7,7 +7,7 @@ SOURCES := $(wildcard luabias/*.py luabias/*/*.py templates/*)
 
 .PHONY: all install test signoff clean
 
-all: build/gds/cdac.gds build/gds/ota.gds build/gds/bias.gds
+all: build/gds/cdac.gds build/gds/ota.gds build/gds/bias.gds build/gds/demux8.gds
 
 install: $(VENV)/.installed
 
@@ -23,7 +23,7 @@ build/sizes.json: $(SPEC) signoff/integrator.limits.toml $(SOURCES) | install
 build/gds/cdac.gds: build/sizes.json $(SOURCES) | install
 	$(LUABIAS) layout cdac
 
-build/gds/ota.gds build/gds/bias.gds: build/gds/%.gds: build/sizes.json $(SOURCES) | install
+build/gds/ota.gds build/gds/bias.gds build/gds/demux8.gds: build/gds/%.gds: build/sizes.json $(SOURCES) | install
 	$(LUABIAS) layout $*
 
 test: all
@@ -31,6 +31,7 @@ test: all
 
 signoff: all
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/integrator.toml
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/demux8.toml
 
 clean:
 	rm -rf build

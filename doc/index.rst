@@ -8,6 +8,7 @@ luabias sizes, draws and signs off an integrator-based switched-capacitor bias D
 
    amplifier
    integrator
+   demux8
    design_review
 
 Integrator

@@ -533,6 +533,10 @@ def check_cell(cell, gds_path):
         from luabias.check_ota import check_ota
         check_ota(gds_path)
         return
+    if cell == "demux8":
+        from luabias.check_demux8 import check_demux8
+        check_demux8(gds_path)
+        return
     if cell != "cdac":
         raise LuabiasError(f"no layout checks for cell '{cell}'")
 

@@ -5,10 +5,10 @@ import sys
 from luabias.errors import LuabiasError
 from luabias.sim import DEFAULT_LIMITS, DEFAULT_SEED
 
-CELLS = ("cdac", "ota", "bias")
+CELLS = ("cdac", "ota", "bias", "demux8")
 
 # cells with layout checks of their own
-CHECKED = ("cdac", "ota")
+CHECKED = ("cdac", "ota", "demux8")
 
 
 def command_size(args):
@@ -80,7 +80,7 @@ def parser():
     check.set_defaults(run=command_check)
 
     signoff = commands.add_parser("signoff", help="run signoff on a configuration")
-    signoff.add_argument("config", choices=("integrator",))
+    signoff.add_argument("config", choices=("integrator", "demux8"))
     signoff.set_defaults(run=command_signoff)
 
     sim = commands.add_parser("sim", help="run a bench at corners, with mismatch samples")

@@ -8,7 +8,7 @@ from luabias import kit as kits
 from luabias.errors import LuabiasError
 from luabias import gmid
 from luabias.netlist import BRANCH_UNITS, write_cdac, write_cell
-from luabias.sizing import amplifier, capacitors, resistors, switches
+from luabias.sizing import amplifier, capacitors, demux, resistors, switches
 from luabias.sizing.probes import Bench, Probe
 from luabias.spec import load
 
@@ -218,6 +218,12 @@ def enforced_limits(spec, kit):
         "min_margin": 1.0,
         "pair_sigma_mv": spec["amplifier.pair_sigma_mv"],
         "load_sigma_mv": spec["amplifier.load_sigma_mv"],
+        "demux8": {
+            "max_plate_um2": spec["demux8.max_plate_um2"],
+            "settle_margin": spec["demux8.settle_margin"],
+            "max_edge_ns": spec["demux8.max_edge_ns"],
+            "max_pedestal_uv": spec["demux8.max_pedestal_uv"],
+        },
     }
 
 
@@ -269,6 +275,8 @@ def table(sizes, limits):
         )
     if "amplifier" in sizes:
         lines += ["", *amplifier_table(sizes["amplifier"], sizes["typical_corner"], limits)]
+    if "demux8" in sizes:
+        lines += ["", *demux.table(sizes["demux8"], limits["demux8"])]
     return "\n".join(lines)
 
 
@@ -335,11 +343,22 @@ def size_amplifier(spec, corners, sizes, build, runs, kit):
     return result
 
 
+def size_demux(spec, corners, sizes, runs, kit, generator):
+    densities = (sizes["mim"]["area_f_per_um2"], sizes["mim"]["perimeter_f_per_um"])
+    fingers = (
+        max(kits.tech_value("nmosHV_minW", kit), kits.tech_value("pmosHV_minW", kit)) * 1e6,
+        min(kits.tech_value("nmosHV_maxW", kit), kits.tech_value("pmosHV_maxW", kit)) * 1e6,
+    )
+    probe = demux.Probe(corners, Path(runs) / "demux8", kit)
+    return demux.design(spec, corners, probe, densities, fingers, generator)
+
+
 CELL_TEMPLATES = {
     "ota": "ota.spice.j2",
     "bias": "bias.spice.j2",
     "clockgen": "clockgen.spice.j2",
     "integrator": "integrator.spice.j2",
+    "demux8": "demux8.spice.j2",
 }
 
 
@@ -353,6 +372,7 @@ def cell_contexts(sizes):
             "cf": {"plates": cf["plates"], "w_um": cf["w_um"], "l_um": cf["l_um"]},
             "reset": sizes["reset"],
         },
+        "demux8": demux.netlist_context(sizes["demux8"]),
     }
 
 
@@ -387,7 +407,7 @@ def write(sizes, build, generator):
         for offset in STUDY_OFFSETS_MV:
             folder = study_folder(build, offset)
             for cell in ("cdac", *CELL_TEMPLATES):
-                if cell != "integrator":
+                if cell not in ("integrator", "demux8"):
                     text = temporaries[netlists / f"{cell}.spice"].read_text()
                     write_text(text, beside(folder / f"{cell}.spice"))
             context = dict(contexts["integrator"], input_offset_mv=f"{offset:g}")
@@ -420,6 +440,7 @@ def size(spec_path, build="build"):
         sizes = design(spec, corners, Bench(corners, runs, kit), kit, generator)
         sizes["amplifier"] = size_amplifier(spec, corners, sizes, build, runs, kit)
         sizes["reset"] = {"w_um": spec["reset.w_um"], "l_um": spec["reset.l_um"]}
+        sizes["demux8"] = size_demux(spec, corners, sizes, runs, kit, generator)
 
     text = table(sizes, enforced_limits(spec, kit))
     sizes_path, netlist_path = write(sizes, build, generator)

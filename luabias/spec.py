@@ -76,6 +76,23 @@ KEYS = [
     ("amplifier.pull_l_um", float, POSITIVE),
     ("amplifier.pull_series", int, POSITIVE),
     ("amplifier.start_units", int, POSITIVE),
+    ("demux8.hold_pf", float, POSITIVE),
+    ("demux8.plates", int, POSITIVE),
+    ("demux8.max_plate_um2", float, POSITIVE),
+    ("demux8.levels_v", list, ASCENDING),
+    ("demux8.bus_step_v", float, POSITIVE),
+    ("demux8.settle_error_uv", float, POSITIVE),
+    ("demux8.settle_margin", float, POSITIVE),
+    ("demux8.switch_n_w_um", float, POSITIVE),
+    ("demux8.switch_n_l_um", float, POSITIVE),
+    ("demux8.switch_p_l_um", float, POSITIVE),
+    ("demux8.switch_p_ratio", float, POSITIVE),
+    ("demux8.driver_n_w_um", float, POSITIVE),
+    ("demux8.driver_n_l_um", float, POSITIVE),
+    ("demux8.driver_p_w_um", float, POSITIVE),
+    ("demux8.driver_p_l_um", float, POSITIVE),
+    ("demux8.max_edge_ns", float, POSITIVE),
+    ("demux8.max_pedestal_uv", float, POSITIVE),
 ]
 
 KNOWN = {key for key, _, _ in KEYS}

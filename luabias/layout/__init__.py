@@ -5,7 +5,7 @@ from luabias.errors import LuabiasError
 from luabias.files import read_table
 from luabias.kit import tech_value
 
-CELLS = ("cdac", "ota", "bias")
+CELLS = ("cdac", "ota", "bias", "demux8")
 
 
 def gds_path(cell, build="build"):
@@ -97,6 +97,10 @@ def draw(cell, build="build"):
         sizes = load_sizes(sizes_path(build))
         devices = build_devices(sizes, build)
         library = draw_cdac(sizes, devices)
+    elif cell == "demux8":
+        from luabias.layout.demux8 import draw_demux8
+
+        library = draw_demux8(build)
     else:
         from luabias.layout.amplifier import draw_amplifier_cell
 
