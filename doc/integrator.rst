@@ -141,6 +141,48 @@ Figures at schematic level
 
 The largest ratio is code 1's own, and every other code steps 2 to 3 % short of k times code 1. The up step is larger than the capacitor ratio (75.00 uV at tt) and the down step smaller, so about 2.3 uV a cycle at code 1 does not change sign with the direction. That is the residual charge of the top-plate switches and the offset, as described in the design review, and it leaves the locked ratio rows with 7 % margin but fails the project's down/up rows. At ss_hot OUT drifts by 0.90 uV a cycle at code 0, 1.18 % of the step, above the 1 % that the review's finding F2 asks of the bench; the leakage at 125 °C has not been traced yet.
 
+.. list-table:: Step bench over mismatch at tt (``luabias sim step --corners tt --mc 4 --seed K --build build/runs/step_mc_seedK`` for K = 1 to 7 and ``--mc 1`` for K = 8 to 11, stopped for time; figures read from each run's log)
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - least
+     - greatest
+     - mean
+     - sigma
+   * - step_cu_uv
+     - at most 100
+     - 76.08
+     - 77.78
+     - 76.79
+     - 0.49
+   * - ratio_min
+     - at least 0.9
+     - 0.964
+     - 0.986
+     - 0.975
+     - 0.006
+   * - ratio_max
+     - at most 1.1
+     - 1.000
+     - 1.010
+     - 1.001
+     - 0.003
+   * - down_up_ratio
+     - 0.97 to 1.03 (the project's rows)
+     - 0.922
+     - 0.960
+     - 0.941
+     - 0.010
+   * - drift_pct
+     - under 1
+     - 0.02
+     - 0.88
+     - 0.20
+     - 0.19
+
+The runs gave 20 samples of the 40 that the rows ask for before they were stopped to free the machine. A 21st sample (seed 1, its third) stopped at the operating point with a time step too small at the control's clock input inverter and printed no figures. Both ratio rows hold in every sample with at least 6 % margin, and the down/up ratio misses the project's 0.97 in every sample.
+
 .. list-table:: Offset study at tt, with an ideal 3 mV source in series with the amplifier's non-inverting input (``luabias sim step --corners tt --netlists build/study/offset_plus3mv --build build/study/offset_plus3mv``, and minus3mv)
    :header-rows: 1
 
@@ -184,7 +226,7 @@ With per-unit top-plate switches an offset of 3 mV either way moves the Cu step 
      - 0.22
      - 0.15
 
-.. list-table:: Supply bench (``luabias sim supply --corners tt,ss_hot,ff_cold``, 1933 s)
+.. list-table:: Supply bench (``luabias sim supply --corners tt``, and likewise at ss_hot and ff_cold)
    :header-rows: 1
 
    * - figure
@@ -194,19 +236,80 @@ With per-unit top-plate switches an offset of 3 mV either way moves the Cu step 
      - ff_cold
    * - VDD current at code 15 from mid-scale, uA
      -
-     - 32.0
-     - 32.5
-     - 34.6
+     - 31.97
+     - 32.47
+     - 34.54
    * - VDD current in reset, uA
      -
-     - 28.5
-     - 30.0
-     - 29.4
+     - 28.50
+     - 30.01
+     - 29.36
    * - idd_ua, the larger
      - at most 100
-     - 32.0
-     - 32.5
-     - 34.6
+     - 31.97
+     - 32.47
+     - 34.54
+
+``signoff sim signoff/integrator.toml noise --schematic`` reads the same noise figures as ``luabias sim`` to the last printed digit, and signoff/integrator.toml runs the noise and supply benches on the schematic.
+
+.. list-table:: Settling bench (``luabias sim settle --corners tt``, and likewise at ss_hot and ff_cold)
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - settle_100p_us
+     - within phase 2, 8 us
+     - 3.88
+     - 3.30
+     - 3.17
+   * - settle_150p_us
+     - within phase 2, 8 us
+     - 3.57
+     - 3.11
+     - 2.95
+   * - settle_300p_us
+     - within phase 2, 8 us
+     - 3.37
+     - 2.63
+     - 2.49
+   * - packet at 150 pF, uV
+     -
+     - 1126.97
+     - 1120.69
+     - 1131.19
+
+When phase 1 opens, the top-plate switches to SUM turn off and leave part of their channel charge on SUM. In a run with OUT written out (deck not kept), OUT rose by about 1.5 mV during phase 1 at code 15 and fell back when phase 2 closed the switches again, before it settled at the packet. The first version of the bench took its band from the change of OUT within phase 2 alone, which came out -0.38 mV at tt where the packet is +1.13 mV, so its times were not valid. The band is now 0.1 % of the whole cycle's packet, about 1.1 uV, around OUT at the end of phase 2. Every time is below half of the 8 us phase, and as for the amplifier alone the time shrinks slightly with the load.
+
+.. list-table:: Range bench (``luabias sim range --corners tt --build build/runs/range_tt``, and likewise at ss_hot)
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot (3.0 V)
+   * - range_low_v
+     -
+     - 0.019
+     - 0.026
+   * - range_high_v
+     -
+     - 3.287
+     - 2.991
+   * - range_v
+     - at least 2.5 on 3.3 V
+     - 3.268
+     - 2.965
+   * - local step at mid-scale, uV
+     -
+     - 599.7
+     - 596.0
+
+The bench's test of a level is the local step at code 8 within 5 % of the mid-scale one, and OUT carries no DC load, so the output stage keeps enough gain for that test to within about 20 mV of either supply. The row asks for 3.3 V; ss_hot was run on its own 3.0 V supply and still passes. Each run took about 3 hours of one loaded core (10411 s at tt), and the ff_cold run was stopped unfinished.
+
+The ramp bench (``luabias sim ramp --corners tt``) stopped at 625 us, in cycle 39 of 101, with a time step too small at the control's clock input inverter, the same fault that stops the step bench's options when chgtol is at its default, and it printed no figure. It was not run at ss_hot and ff_cold. The ramp row is a stretch row.
 
 .. list-table:: Control alone (``luabias sim clockgen_phases --corners tt,ss_hot,ff_cold``)
    :header-rows: 1
@@ -289,4 +392,4 @@ The step bench takes about 14 minutes of one core at tt on the schematic (841 s 
 
 A looser truncation error (trtol = 70) resolves the switch edges too coarsely and reads the step 24 % high, which is probably the error that the plan's feasibility table found at reltol = 1e-3. chgtol at its default takes 2.7 times fewer points and reads the step 0.4 % lower. In three runs of the whole 20-cycle bench with chgtol at its default, whose decks were not kept, two stopped with a time step too small at the control's clock input inverter, one with steps of at most 200 ns and one with rshunt = 1e12 added as well, so the bench keeps its options. A profile of a two-cycle run with ngspice's ``rusage`` (deck not kept) gave 26162 Newton iterations for 5936 accepted points, with 87 of 105 s spent loading the devices. Most points fall within about 55 ns of each clock edge, where the control's nodes and the switches move one after another. At that cost per iteration, 20 cycles would fit in 90 s only with about 250 points a cycle, fewer than the 320 that the 50 ns step limit alone gives, so the budget cannot be met with the control at transistor level. The control's twenty slow inverters account for 30 % of the points, so a shorter delay line would not close the gap either.
 
-The step, range, ramp and settle benches are therefore not in signoff/integrator.toml, whose 40 samples of step alone would take about 10 hours of one core. Their rows stay in signoff/pending with the figures of ``luabias sim`` below. The noise and supply benches run in signoff on the schematic.
+The step, range, ramp and settle benches are therefore not in signoff/integrator.toml, whose 40 samples of step alone would take about 10 hours of one core. Their rows stay in signoff/pending with the figures of ``luabias sim`` in this chapter. The noise and supply benches run in signoff on the schematic.
