@@ -19,7 +19,7 @@ Findings of the first review
      - With one top node shared by all 15 units, the amplifier offset moves (15 Cu + Cpar) Vos onto Cf in every cycle whatever the code. The ratio rows leave 0.9 to 1.1 near -1.6 mV or +1.9 mV of offset, which the kit's mismatch reaches, and code 0 drifts by about 7 uV a cycle.
      - high
      - Each unit has its own pair of top-plate switches, only the selected branches are clocked, unselected plates stay at VCM, and code 0 toggles no switch. Offset and switch residuals then scale with the code and become a gain error.
-     - cdac netlist and layout (one switch pair for each unit, in LVS). Step bench over 40 mismatch samples and the forced-offset study come with the integrator.
+     - cdac netlist and layout (one switch pair for each unit, in LVS). The step bench over 20 of its 40 mismatch samples and the offset study at plus and minus 3 mV, at schematic level (reference manual, Integrator).
    * - R2
      - Cm of 10 pF and a 14 pF hold capacitor as single MIM devices break the kit's rule MIM.g (5625 um2 per device).
      - high
@@ -34,12 +34,12 @@ Findings of the first review
      - With RST sampled by the clock, the noise bench's operating point leaves SUM without a DC path, and .noise linearises a saturated amplifier.
      - high
      - RST closes the reset switch and clears the code latches at once, and its release is synchronous.
-     - Noise bench goal on op_offset_mv. Comes with the integrator.
+     - The noise bench in signoff, with a goal that holds op_offset_mv under 10 mV (0.23 mV at most on the schematic).
    * - R5
      - A 200 kHz unity-gain bandwidth with 45 degrees of phase margin at 300 pF settles to 0.1 % in about 16 us, against a half period of 8 us.
      - medium
      - The output stage is sized from the closed-loop poles, with a second pole of at least 2 pi 280 kHz at 300 pF at ss_hot.
-     - Settling bench at 100, 150 and 300 pF. Comes with the amplifier.
+     - Settling benches at 100, 150 and 300 pF, of the amplifier in signoff and of the integrator at schematic level.
    * - R6
      - A class-A output stage draws a constant supply current, so the refresh charge cannot be seen in the supply.
      - medium
