@@ -20,8 +20,10 @@ cl out 0 150p
 * the control's stack nodes that float between two off devices; 1 pS from every node gives one, and the
 * 0.3 uV a cycle that it draws from SUM and the top plate tilts the line, which raises ramp_step_uv by
 * 0.4 %, and leaves the deviation from that line alone
-option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear rshunt=1e12
-tran 10n 1625u 0 100n
+* the step bench's options and step limit otherwise; with steps of up to 100 ns the run stopped at cycle 39
+* with a time step too small
+option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear gmin=1e-15 rshunt=1e12
+tran 10n 1625u 0 50n
 * OUT before the phase 2 of cycles 1 to 101; the first packet integrates in cycle 1
 let relative = v(out) - 0.4
 let count = 101

@@ -28,7 +28,9 @@ vup up 0 pwl(0 {vdd} 285u {vdd} 285.005u 0)
 .nodeset v(xdut.pb)=2.2 v(xdut.nb)=0.9
 
 .control
-option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear
+* gmin at 1e-15 in place of 1e-12: some mismatch samples stop at the operating point with every node at nan,
+* after gmin and source stepping, and converge with the lower gmin, which reads the step 0.02 uV lower at tt
+option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear gmin=1e-15
 tran 10n 329u 0 50n
 * sampled against mid-scale, because meas keeps 7 digits and 1 uV of 1.65 V is a step's 1.3 %
 let relative = v(out) - 1.65

@@ -23,6 +23,7 @@ VARIANTS = {
     "chgtol_default": ("reltol=1e-4 vntol=1e-9 method=gear", "50n", False),
     "trtol_70": ("reltol=1e-4 vntol=1e-9 method=gear trtol=70", "50n", False),
     "short_delay_chains": (BASE, "50n", True),
+    "gmin_1e-15": (BASE + " gmin=1e-15", "50n", False),
 }
 
 CONTROL = """.control

@@ -68,7 +68,7 @@ Benches
 
 Every bench instantiates ``integrator`` by name and drives it with ideal sources, 150 pF on OUT. The transient benches start from ``.ic`` on OUT and SUM and set the control's code flops to 0 and its reset flop to the released state, because with RST low and CLK static the flops could rest in either state. They carry ``.nodeset`` values for PB and NB, without which the first Newton steps drive the rppd model far enough to print warnings.
 
-In reset the operating point does not converge from a flat start. Newton reaches NaN in the control's inverters and the transient operating point then stops with a time step too small at the clock input inverter. The noise and ramp benches, which start in reset, therefore set a shunt of 1 pS from every node to ground (``rshunt=1e12``), and both then converge. The likely cause is the stack nodes of the control that float between two off devices, as with the control's own benches. In the ramp bench the shunt draws about 0.3 uV a cycle from SUM and the selected top plate (0.4 V over 1e12 Ohm), which tilts the ramp without bending it. ramp_step_uv reads 0.4 % high for it, and the deviation is taken from the fitted line. The other transient benches start with RST low and the control's flops held by ``.ic``, and converge without a shunt. The range bench sets its options again after every ``reset``, because ngspice's ``reset`` parses the circuit again and returns every option to its default.
+In reset the operating point does not converge from a flat start. Newton reaches NaN in the control's inverters and the transient operating point then stops with a time step too small, with ngspice naming the control's node CLKN. The noise and ramp benches, which start in reset, therefore set a shunt of 1 pS from every node to ground (``rshunt=1e12``), and both then converge. The likely cause is the stack nodes of the control that float between two off devices, as with the control's own benches. In the ramp bench the shunt draws about 0.3 uV a cycle from SUM and the selected top plate (0.4 V over 1e12 Ohm), which tilts the ramp without bending it. ramp_step_uv reads 0.4 % high for it, and the deviation is taken from the fitted line. The other transient benches start with RST low and the control's flops held by ``.ic``, and converge without a shunt. The step and ramp benches set gmin to 1e-15, because one mismatch sample of step stopped at the operating point with every node at nan at the default gmin (see Run time). The range bench sets its options again after every ``reset``, because ngspice's ``reset`` parses the circuit again and returns every option to its default.
 
 .. list-table:: Integrator benches
    :header-rows: 1
@@ -100,7 +100,7 @@ tests/test_step_precision.py runs the step bench on an integrator built from ide
 Figures at schematic level
 --------------------------
 
-.. list-table:: Step bench (``luabias sim step --corners tt,ss_hot,ff_cold``)
+.. list-table:: Step bench (``luabias sim step --corners tt,ss_hot,ff_cold --build build/runs/step_corners``)
    :header-rows: 1
 
    * - figure
@@ -110,7 +110,7 @@ Figures at schematic level
      - ff_cold
    * - step_cu_uv
      - at most 100
-     - 76.91
+     - 76.90
      - 76.29
      - 77.44
    * - ratio_min
@@ -139,9 +139,9 @@ Figures at schematic level
      - 0.90 (1.18 %)
      - 0.017 (0.02 %)
 
-The largest ratio is code 1's own, and every other code steps 2 to 3 % short of k times code 1. The up step is larger than the capacitor ratio (75.00 uV at tt) and the down step smaller, so about 2.3 uV a cycle at code 1 does not change sign with the direction. That is the residual charge of the top-plate switches and the offset, as described in the design review, and it leaves the locked ratio rows with 7 % margin but fails the project's down/up rows. At ss_hot OUT drifts by 0.90 uV a cycle at code 0, 1.18 % of the step, above the 1 % that the review's finding F2 asks of the bench; the leakage at 125 °C has not been traced yet.
+The largest ratio is code 1's own, and every other code steps 2 to 3 % short of k times code 1. The up step is larger than the capacitor ratio (75.00 uV at tt) and the down step smaller, so about 2.3 uV a cycle at code 1 does not change sign with the direction. That is the residual charge of the top-plate switches and the offset, as described in the design review, and it leaves the locked ratio rows with 7 % margin but fails the project's down/up rows. At ss_hot OUT drifts by 0.90 uV a cycle at code 0, 1.18 % of the step, above the 1 % that the review's finding F2 asks of the bench. The bench takes this drift as the mean of the first three cycles after the start from .ic. In the cut deck of ``benchmarks/step_options.py --corner ss_hot`` the second cycle alone drifts by 0.23 uV, 0.30 % of the step, so the drift falls after the first cycle. That points to the start from .ic rather than leakage at 125 °C, which has not been shown by a longer run.
 
-.. list-table:: Step bench over mismatch at tt (``luabias sim step --corners tt --mc 4 --seed K --build build/runs/step_mc_seedK`` for K = 1 to 7 and ``--mc 1`` for K = 8 to 11, stopped for time; figures read from each run's log)
+.. list-table:: Step bench over mismatch at tt (``luabias sim step --corners tt --mc 1 --seed K --build build/runs/step_mc_K`` for K = 1 to 40; least, greatest, mean and sigma of the 39 results.json files)
    :header-rows: 1
 
    * - figure
@@ -152,36 +152,74 @@ The largest ratio is code 1's own, and every other code steps 2 to 3 % short of 
      - sigma
    * - step_cu_uv
      - at most 100
-     - 76.08
-     - 77.78
-     - 76.79
-     - 0.49
+     - 75.88
+     - 78.16
+     - 76.83
+     - 0.47
    * - ratio_min
      - at least 0.9
      - 0.964
-     - 0.986
-     - 0.975
-     - 0.006
+     - 0.988
+     - 0.976
+     - 0.005
    * - ratio_max
      - at most 1.1
      - 1.000
-     - 1.010
+     - 1.008
      - 1.001
-     - 0.003
+     - 0.002
    * - down_up_ratio
      - 0.97 to 1.03 (the project's rows)
      - 0.922
-     - 0.960
-     - 0.941
+     - 0.966
+     - 0.943
      - 0.010
    * - drift_pct
      - under 1
      - 0.02
      - 0.88
      - 0.20
-     - 0.19
+     - 0.16
 
-The runs gave 20 samples of the 40 that the rows ask for before they were stopped to free the machine. A 21st sample (seed 1, its third) stopped at the operating point with a time step too small at the control's clock input inverter and printed no figures. Both ratio rows hold in every sample with at least 6 % margin, and the down/up ratio misses the project's 0.97 in every sample.
+Of the 40 samples, 39 gave figures. Seed 26 stopped at the operating point after gmin and transient stepping, even with gmin = 1e-15, and printed no figures; it is a listed miss. Both ratio rows hold in every other sample with at least 6 % margin, and the down/up ratio misses the project's 0.97 in every sample.
+
+The down step is shorter than the up step because a charge of the same sign reaches SUM in both directions whenever branch 0 switches. ``benchmarks/down_up_trace.py`` runs the step deck cut to five cycles (one at code 0, two at code 1 up, two at code 1 down) on copies of the integrator, each with one change.
+
+.. list-table:: Up and down steps at code 1, cut step deck at tt (``python benchmarks/down_up_trace.py --corner tt --variants bench,ideal_amplifier,fast_ts0_edges``, and ``--variants fast_tc0_edges,fast_ts0_tc0_edges``)
+   :header-rows: 1
+
+   * - variant
+     - up, uV
+     - down, uV
+     - down_up_ratio
+     - same-sign part, uV a cycle
+   * - as built
+     - 76.89
+     - 72.27
+     - 0.940
+     - 2.31
+   * - amplifier replaced by a gain of 1e5
+     - 77.00
+     - 72.13
+     - 0.937
+     - 2.43
+   * - TS0 gate edges about 30 times faster
+     - 50.42
+     - 102.62
+     - 2.035
+     - -26.10
+   * - TC0 gate edges about 30 times faster
+     - 101.98
+     - 47.46
+     - 0.465
+     - 27.26
+   * - both
+     - 75.55
+     - 77.59
+     - 1.027
+     - -1.02
+
+The ideal amplifier leaves the same-sign part where it is, so the amplifier is not its cause. Sharpening the edges of TS0 alone moves the same-sign part down by 28 uV a cycle, and sharpening those of TC0 alone moves it up by 25 uV, so the charge that each top-plate switch leaves on SUM depends strongly on its gate edge. With both sharpened the two nearly cancel. The edges are sharpened by a tanh source between the control and the switch, which exists only in the study. The control drives TC from NAND gates and TS from NOR gates, so the two edges differ and leave 2.3 uV a cycle. Matching the edges of the two drivers is the mend that these runs point to. It changes the control, so every integrator figure in this chapter will have to be simulated again.
 
 .. list-table:: Offset study at tt, with an ideal 3 mV source in series with the amplifier's non-inverting input (``luabias sim step --corners tt --netlists build/study/offset_plus3mv --build build/study/offset_plus3mv``, and minus3mv)
    :header-rows: 1
@@ -190,8 +228,8 @@ The runs gave 20 samples of the 40 that the rows ask for before they were stoppe
      - +3 mV
      - -3 mV
    * - step_cu_uv
-     - 77.87
-     - 75.90
+     - 77.88
+     - 75.95
    * - ratio_min
      - 0.975
      - 0.975
@@ -200,7 +238,7 @@ The runs gave 20 samples of the 40 that the rows ask for before they were stoppe
      - 1.000
    * - down_up_ratio
      - 0.915
-     - 0.965
+     - 0.964
    * - drift_pct
      - 0.45
      - 0.24
@@ -283,33 +321,38 @@ With per-unit top-plate switches an offset of 3 mV either way moves the Cu step 
 
 When phase 1 opens, the top-plate switches to SUM turn off and leave part of their channel charge on SUM. In a run with OUT written out (deck not kept), OUT rose by about 1.5 mV during phase 1 at code 15 and fell back when phase 2 closed the switches again, before it settled at the packet. The first version of the bench took its band from the change of OUT within phase 2 alone, which came out -0.38 mV at tt where the packet is +1.13 mV, so its times were not valid. The band is now 0.1 % of the whole cycle's packet, about 1.1 uV, around OUT at the end of phase 2. Every time is below half of the 8 us phase, and as for the amplifier alone the time shrinks slightly with the load.
 
-.. list-table:: Range bench (``luabias sim range --corners tt --build build/runs/range_tt``, and likewise at ss_hot)
+.. list-table:: Range bench (``luabias sim range --corners tt --build build/runs/range_tt``, and likewise at ss_hot and ff_cold)
    :header-rows: 1
 
    * - figure
      - limit
      - tt
      - ss_hot (3.0 V)
+     - ff_cold
    * - range_low_v
      -
      - 0.019
      - 0.026
+     - 0.013
    * - range_high_v
      -
      - 3.287
      - 2.991
+     - 3.294
    * - range_v
      - at least 2.5 on 3.3 V
      - 3.268
      - 2.965
+     - 3.281
    * - local step at mid-scale, uV
      -
      - 599.7
      - 596.0
+     - 602.3
 
-The bench's test of a level is the local step at code 8 within 5 % of the mid-scale one, and OUT carries no DC load, so the output stage keeps enough gain for that test to within about 20 mV of either supply. The row asks for 3.3 V; ss_hot was run on its own 3.0 V supply and still passes. Each run took about 3 hours of one loaded core (10411 s at tt), and the ff_cold run was stopped unfinished.
+The bench's test of a level is the local step at code 8 within 5 % of the mid-scale one, and OUT carries no DC load, so the output stage keeps enough gain for that test to within about 20 mV of either supply. The row asks for 3.3 V; ss_hot was run on its own 3.0 V supply and still passes. Each run took about 3 hours of one loaded core (10411 s at tt), and the ff_cold run took 7347 s.
 
-The ramp bench (``luabias sim ramp --corners tt``) stopped at 625 us, in cycle 39 of 101, with a time step too small at the control's clock input inverter, the same fault that stops the step bench's options when chgtol is at its default, and it printed no figure. It was not run at ss_hot and ff_cold. The ramp row is a stretch row.
+The ramp bench (``luabias sim ramp --build build/runs/ramp``, all three corners in one call) gave ramp_step_uv = 78.66 and deviation_steps = 0.0022 at tt, read from its run log, because the call wrote no results.json. At ff_cold it stopped at 497 us with a time step too small, with ngspice naming the control's node CLKN. At ss_hot the run was killed by the kernel for lack of memory at about 5 GB, because the deck keeps every node of 1625 us. The ramp row is a stretch row, and ss_hot and ff_cold have no figure.
 
 .. list-table:: Control alone (``luabias sim clockgen_phases --corners tt,ss_hot,ff_cold``)
    :header-rows: 1
@@ -350,7 +393,7 @@ The control's benches need ``method=gear maxord=1``, a shunt of 1e10 Ohm on ever
      - simulated
    * - step_cu_uv
      - 74.99
-     - 76.91 (+2.6 %)
+     - 76.90 (+2.5 %)
    * - noise_uvrms
      - 14.04
      - 14.65 (-4.2 %)
@@ -389,7 +432,13 @@ The step bench takes about 14 minutes of one core at tt on the schematic (841 s 
      - 7617
      - 76.786
      - -0.0064
+   * - the bench's options with gmin = 1e-15, as the bench now runs (``--variants bench,gmin_1e-15``)
+     - 10886
+     - 76.863
+     - 0.0051
 
-A looser truncation error (trtol = 70) resolves the switch edges too coarsely and reads the step 24 % high, which is probably the error that the plan's feasibility table found at reltol = 1e-3. chgtol at its default takes 2.7 times fewer points and reads the step 0.4 % lower. In three runs of the whole 20-cycle bench with chgtol at its default, whose decks were not kept, two stopped with a time step too small at the control's clock input inverter, one with steps of at most 200 ns and one with rshunt = 1e12 added as well, so the bench keeps its options. A profile of a two-cycle run with ngspice's ``rusage`` (deck not kept) gave 26162 Newton iterations for 5936 accepted points, with 87 of 105 s spent loading the devices. Most points fall within about 55 ns of each clock edge, where the control's nodes and the switches move one after another. At that cost per iteration, 20 cycles would fit in 90 s only with about 250 points a cycle, fewer than the 320 that the 50 ns step limit alone gives, so the budget cannot be met with the control at transistor level. The control's twenty slow inverters account for 30 % of the points, so a shorter delay line would not close the gap either.
+The step bench used to run with ngspice's default gmin of 1e-12. One mismatch sample (seed 1, its third draw) stopped at the operating point with every node at nan after gmin and source stepping, and the same deck with gmin = 1e-15 converged, as it did with rshunt = 1e12. The bench now sets gmin = 1e-15, which reads the step 0.02 uV lower at tt and leaves it at 76.172 uV, with a drift of 0.229 uV a cycle, at ss_hot (the same variants with ``--corner ss_hot``). Every step figure in this chapter was taken with it.
 
-The step, range, ramp and settle benches are therefore not in signoff/integrator.toml, whose 40 samples of step alone would take about 10 hours of one core. Their rows stay in signoff/pending with the figures of ``luabias sim`` in this chapter. The noise and supply benches run in signoff on the schematic.
+A looser truncation error (trtol = 70) resolves the switch edges too coarsely and reads the step 24 % high, which is probably the error that the plan's feasibility table found at reltol = 1e-3. chgtol at its default takes 2.7 times fewer points and reads the step 0.4 % lower. In three runs of the whole 20-cycle bench with chgtol at its default, whose decks were not kept, two stopped with a time step too small, with ngspice naming the control's node CLKN, one with steps of at most 200 ns and one with rshunt = 1e12 added as well, so the bench keeps its options. A profile of a two-cycle run with ngspice's ``rusage`` (deck not kept) gave 26162 Newton iterations for 5936 accepted points, with 87 of 105 s spent loading the devices. Most points fall within about 55 ns of each clock edge, where the control's nodes and the switches move one after another. At that cost per iteration, 20 cycles would fit in 90 s only with about 250 points a cycle, fewer than the 320 that the 50 ns step limit alone gives, so the budget cannot be met with the control at transistor level. The control's twenty slow inverters account for 30 % of the points, so a shorter delay line would not close the gap either.
+
+The step, range, ramp and settle benches are therefore kept in signoff/integrator_long.toml, which includes signoff/integrator.toml and adds them. CI runs signoff/integrator.toml alone, because the 40 samples of step would take about 10 hours of one core. The rows of these benches stay in signoff/pending with the figures of ``luabias sim`` in this chapter. ``signoff sim signoff/integrator_long.toml step --schematic --corner tt --samples 0`` reads the same step figures as ``luabias sim`` at tt to the last printed digit (76.9031 uV, ratio_min 0.97515, down_up_ratio 0.93994). The noise and supply benches run in signoff/integrator.toml on the schematic.

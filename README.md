@@ -11,7 +11,7 @@ On a fresh machine two commands do all the set-up, from the repository's root:
     make          # installs the Python packages in .venv, sweeps the gm/ID tables, sizes spec/bias_dac.toml, draws cdac, ota, bias and demux8
     make test     # runs the tests
 
-`make` writes build/sizes.json, the netlists in build/netlist (cdac, ota, bias, clockgen, integrator and demux8), and build/gds/cdac.gds, ota.gds, bias.gds and demux8.gds. The gm/ID tables are kept under build/gmid (about 140 MB) and swept again only when the kit's model files or the grid change. `make signoff` then runs the sign-off of the integrator's cells and of demux8.
+`make` writes build/sizes.json, the netlists in build/netlist (cdac, ota, bias, clockgen, integrator and demux8), and build/gds/cdac.gds, ota.gds, bias.gds and demux8.gds. The gm/ID tables are kept under build/gmid (about 140 MB) and swept again only when the kit's model files or the grid change. `make signoff` then runs the sign-off of the integrator's cells and of demux8. `signoff run signoff/integrator_long.toml` adds the integrator's step, settle, range and ramp benches to it, and takes about 10 hours of one core, mostly for the 40 mismatch samples of step.
 
 ## Commands
 
