@@ -1,12 +1,10 @@
-import argparse
 import re
-import shutil
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
-from luabias import ngspice, sim
+from luabias import sim
 from luabias.errors import LuabiasError
+from variants import run_variants
 
 # cycle 0 at code 0, cycles 1 and 2 at code 1 up, cycles 3 and 4 at code 1 down
 SOURCES = [
@@ -148,34 +146,17 @@ def run(name, text, folder, variables, program):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="up and down steps at code 1 of the step deck cut to five cycles")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--netlists", default="build/netlist")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--variants", default=",".join(VARIANTS), help="comma-separated, from " + ", ".join(VARIANTS))
-    args = parser.parse_args(argv)
-    chosen = args.variants.split(",")
-    unknown = [name for name in chosen if name not in VARIANTS]
-    if unknown:
-        print(f"down_up_trace: unknown variant {unknown[0]}", file=sys.stderr)
+    outcome = run_variants(
+        "down_up_trace",
+        "up and down steps at code 1 of the step deck cut to five cycles",
+        VARIANTS,
+        lambda plan, corner, name, folder: deck(plan, corner, VARIANTS[name], folder),
+        run,
+        argv,
+    )
+    if outcome is None:
         return 1
-
-    try:
-        plan = sim.plan("step", corners=args.corner, netlists=args.netlists, build=args.build)
-        corner = plan.corners[0]
-        variables = ngspice.environment()
-        program = ngspice.executable(variables)
-        root = plan.folder() / "down_up_trace"
-        for name in chosen:
-            if (root / name).exists():
-                shutil.rmtree(root / name)
-        decks = {name: deck(plan, corner, VARIANTS[name], root / name) for name in chosen}
-    except (LuabiasError, OSError) as error:
-        print(f"down_up_trace: {error}", file=sys.stderr)
-        return 1
-
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        results = list(pool.map(lambda item: run(item[0], item[1], root / item[0], variables, program), decks.items()))
+    corner, results = outcome
 
     print(f"code 1 up and down, step deck cut to five cycles, corner {corner.name}, one ngspice thread a variant")
     print(

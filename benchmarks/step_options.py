@@ -1,12 +1,9 @@
-import argparse
 import re
-import shutil
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
-from luabias import ngspice, sim
-from luabias.errors import LuabiasError
+from luabias import sim
+from variants import run_variants
 
 # two cycles at code 0, then code 1, which is loaded when the phase 2 before its cycle ends
 CODES = [
@@ -74,37 +71,17 @@ def run(name, text, folder, variables, program):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="time points and run time of the step deck cut to three and a half cycles")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--netlists", default="build/netlist")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--variants", default=",".join(VARIANTS), help="comma-separated, from " + ", ".join(VARIANTS))
-    args = parser.parse_args(argv)
-    chosen = args.variants.split(",")
-    unknown = [name for name in chosen if name not in VARIANTS]
-    if unknown:
-        print(f"step_options: unknown variant {unknown[0]}", file=sys.stderr)
+    outcome = run_variants(
+        "step_options",
+        "time points and run time of the step deck cut to three and a half cycles",
+        VARIANTS,
+        lambda plan, corner, name, folder: deck(plan, corner, *VARIANTS[name], folder),
+        run,
+        argv,
+    )
+    if outcome is None:
         return 1
-
-    try:
-        plan = sim.plan("step", corners=args.corner, netlists=args.netlists, build=args.build)
-        corner = plan.corners[0]
-        variables = ngspice.environment()
-        program = ngspice.executable(variables)
-        root = plan.folder() / "step_options"
-        for name in chosen:
-            if (root / name).exists():
-                shutil.rmtree(root / name)
-        decks = {
-            name: deck(plan, corner, *VARIANTS[name], root / name)
-            for name in chosen
-        }
-    except LuabiasError as error:
-        print(f"step_options: {error}", file=sys.stderr)
-        return 1
-
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        results = list(pool.map(lambda item: run(item[0], item[1], root / item[0], variables, program), decks.items()))
+    corner, results = outcome
 
     print(f"step deck cut to three and a half cycles, corner {corner.name}, one ngspice thread a variant")
     print(f"{'variant':20} {'seconds':>8} {'points':>7} {'step_cu_uv':>11} {'drift_uv':>9}  options")
