@@ -1,24 +1,22 @@
 * integrator output noise from 1 Hz to 31 kHz in reset, and the operating point it is taken at
+.include ../build/netlist/params.spice
+.include phases.inc
 vdd vdd 0 {vdd}
-vref vref 0 0.65
-vcm vcm 0 dc 0.40 ac 1
-vrst rst 0 {vdd}
-vclk clk 0 0
-vup up 0 {vdd}
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 0
-xdut vdd 0 vref vcm clk rst up b0 b1 b2 b3 out integrator
-cl out 0 150p
+vref vref 0 {vref_level}
+vcm vcm 0 dc {vcm_level} ac 1
+vrsw rsw 0 {vdd}
+vupq upq 0 {vdd}
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+xdut vdd 0 vref vcm p1 p2 p1e p2e sel0 sel1 sel2 sel3 upq rsw out integrator
+cl out 0 {bus_load}
 
 * starting values for the bias lines of the amplifier
-.nodeset v(out)=0.4 v(xdut.sum)=0.4 v(xdut.pb)=2.2 v(xdut.nb)=0.9
+.nodeset v(out)={vcm_level} v(xdut.sum)={vcm_level} v(xdut.pb)=2.2 v(xdut.nb)=0.9
 
 .control
-* the operating point in reset does not converge without a path to ground from every node, probably for
-* the control's stack nodes that float between two off devices; 1 pS from every node gives one
-option rshunt=1e12
 op
 let offsets = vector(2)
 let offsets[0] = abs(v(out) - v(vcm)) * 1e3

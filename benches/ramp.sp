@@ -1,37 +1,48 @@
 * integrator ramp: 100 cycles at code 1 from reset, largest deviation from the least-squares line
+.include ../build/netlist/params.spice
+.include phases.inc
 vdd vdd 0 {vdd}
-vref vref 0 0.65
-vcm vcm 0 0.40
-vrst rst 0 pwl(0 {vdd} 10u {vdd} 10.005u 0)
-vclk clk 0 pulse(0 {vdd} 1u 5n 5n 7.995u 16u)
-vup up 0 {vdd}
-vb0 b0 0 {vdd}
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 0
-xdut vdd 0 vref vcm clk rst up b0 b1 b2 b3 out integrator
-cl out 0 150p
+vref vref 0 {vref_level}
+vcm vcm 0 {vcm_level}
+vupq upq 0 {vdd}
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+xdut vdd 0 vref vcm p1 p2 p1e p2e sel0 sel1 sel2 sel3 upq rsw out integrator
+cl out 0 {bus_load}
+
+* the control reads its timing from these nodes
+vperiod period 0 {clock_period}
+vfirst start 0 {first}
+
+* reset released, and code 1 loaded, where the clock generator would load them after the end of reset
+vrsw rsw 0 pwl(0 {vdd} {code_at} {vdd} {code_at+phase_edge} 0)
+vsel0 sel0 0 pwl(0 0 {code_at} 0 {code_at+phase_edge} {vdd})
+
+.tran 10n {first + 100.5*clock_period} 0 50n
+
+* only what the control reads is kept, because 100 cycles of every node take several gigabytes
+.save v(out) v(vcm) v(period) v(start)
 
 * starting values for the bias lines of the amplifier
-.nodeset v(out)=0.4 v(xdut.sum)=0.4 v(xdut.pb)=2.2 v(xdut.nb)=0.9
+.nodeset v(out)={vcm_level} v(xdut.sum)={vcm_level} v(xdut.pb)=2.2 v(xdut.nb)=0.9
 
 .control
-* the operating point in reset does not converge without a path to ground from every node, probably for
-* the control's stack nodes that float between two off devices; 1 pS from every node gives one, and the
-* 0.3 uV a cycle that it draws from SUM and the top plate tilts the line, which raises ramp_step_uv by
-* 0.4 %, and leaves the deviation from that line alone
-* the step bench's options and step limit otherwise; with steps of up to 100 ns the run stopped at cycle 39
-* with a time step too small
-option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear gmin=1e-15 rshunt=1e12
-tran 10n 1625u 0 50n
-* OUT before the phase 2 of cycles 1 to 101; the first packet integrates in cycle 1
-let relative = v(out) - 0.4
+* chgtol stays at its default, which takes 2.8 times fewer points than at 1e-17, reads the step 0.2 % lower and
+* leaves the deviation well under a hundredth of a step
+option reltol=1e-4 vntol=1e-9 method=gear gmin=1e-15
+run
+let period = v(period)[0]
+let start = v(start)[0]
+
+* OUT before the phase 2 of cycles 0 to 100; the first packet integrates in cycle 0
+let relative = v(out) - v(vcm)
 let count = 101
 let samples = vector(101)
 let places = vector(101)
 let index = 0
 while index < count
-  let when = 1e-6 + (index + 1) * 16e-6 + 7.8e-6
+  let when = start + index * period + period / 2 - 0.2e-6
   meas tran sample find relative at = $&when
   let samples[index] = sample
   let places[index] = index

@@ -1,50 +1,64 @@
 * integrator output range: levels set by .ic, local step of 3 cycles at code 8, bisection to 10 mV at each end
-.param level=1.65
+.include ../build/netlist/params.spice
+.include phases.inc
+.param level={vdd/2}
 vdd vdd 0 {vdd}
-vref vref 0 0.65
-vcm vcm 0 0.40
-vrst rst 0 0
-vclk clk 0 pulse(0 {vdd} 1u 5n 5n 7.995u 16u)
-vup up 0 {vdd}
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 {vdd}
-xdut vdd 0 vref vcm clk rst up b0 b1 b2 b3 out integrator
-cl out 0 150p
+vref vref 0 {vref_level}
+vcm vcm 0 {vcm_level}
+vrsw rsw 0 0
+vupq upq 0 {vdd}
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vsel3 sel3 0 pwl(0 0 {code_at} 0 {code_at+phase_edge} {vdd})
+xdut vdd 0 vref vcm p1 p2 p1e p2e sel0 sel1 sel2 sel3 upq rsw out integrator
+cl out 0 {bus_load}
 
-* the code flops at 0 and the reset released; with RST low and CLK static their state is otherwise free
-.ic v(out)={level} v(xdut.sum)=0.4 v(xdut.xctl.sel0)=0 v(xdut.xctl.sel1)=0 v(xdut.xctl.sel2)=0 v(xdut.xctl.sel3)=0 v(xdut.xctl.reset_q)={vdd}
+* the control reads its timing from these nodes
+vperiod period 0 {clock_period}
+vfirst start 0 {first}
+
+.tran 10n {first + 4.5*clock_period} 0 100n
+.save v(out) v(vdd) v(period) v(start)
+.ic v(out)={level} v(xdut.sum)={vcm_level}
 
 * starting values for the bias lines of the amplifier
 .nodeset v(xdut.pb)=2.2 v(xdut.nb)=0.9
 
 .control
-* kept before any analysis, so that destroy leaves it: reference step, low, high, bottom end, top end
-let state = vector(5)
+* kept before any analysis, so that destroy leaves it: reference step, low, high, bottom end, top end, supply
+let state = vector(6)
 
-* local step at a level: OUT before phase 2 of cycles 1 and 4, three packets apart
-alterparam level = 1.65
-* reset parses the circuit again and drops the options, so they follow every reset
-reset
-option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear
-tran 10n 73u 0 100n
-meas tran first find v(out) at = 24.8u
-meas tran last find v(out) at = 72.8u
+* local step at mid-scale: OUT before phase 2 of cycles 1 and 4, three packets apart
+* chgtol stays at its default, which reads every local step 0.4 % high, runs 3 times faster than at 1e-17 and
+* finds the same ends
+option reltol=1e-4 vntol=1e-9 method=gear
+run
+let state[5] = v(vdd)[0]
+* taken against the level, because meas keeps 7 digits
+let relative = v(out) - v(out)[0]
+let first_at = v(start)[0] + 1.5 * v(period)[0] - 0.2e-6
+let last_at = v(start)[0] + 4.5 * v(period)[0] - 0.2e-6
+meas tran first find relative at = $&first_at
+meas tran last find relative at = $&last_at
 let state[0] = (last - first) / 3
 destroy all
 
-* bottom end: fails at 0, passes at 1.65
+* bottom end: fails at 0, passes at mid-scale
 let state[1] = 0
-let state[2] = 1.65
+let state[2] = state[5] / 2
 while state[2] - state[1] > 0.01
   let probe = (state[1] + state[2]) / 2
   alterparam level = $&probe
+  * reset parses the circuit again and drops the options, so they follow every reset
   reset
-  option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear
-  tran 10n 73u 0 100n
-  meas tran first find v(out) at = 24.8u
-  meas tran last find v(out) at = 72.8u
+  option reltol=1e-4 vntol=1e-9 method=gear
+  run
+  let relative = v(out) - v(out)[0]
+  let first_at = v(start)[0] + 1.5 * v(period)[0] - 0.2e-6
+  let last_at = v(start)[0] + 4.5 * v(period)[0] - 0.2e-6
+  meas tran first find relative at = $&first_at
+  meas tran last find relative at = $&last_at
   let local = (last - first) / 3
   if abs(local / state[0] - 1) <= 0.05
     let state[2] = probe
@@ -55,17 +69,20 @@ while state[2] - state[1] > 0.01
 end
 let state[3] = state[2]
 
-* top end: passes at 1.65, fails at 3.3
-let state[1] = 1.65
-let state[2] = 3.3
+* top end: passes at mid-scale, fails at the supply
+let state[1] = state[5] / 2
+let state[2] = state[5]
 while state[2] - state[1] > 0.01
   let probe = (state[1] + state[2]) / 2
   alterparam level = $&probe
   reset
-  option reltol=1e-4 vntol=1e-9 chgtol=1e-17 method=gear
-  tran 10n 73u 0 100n
-  meas tran first find v(out) at = 24.8u
-  meas tran last find v(out) at = 72.8u
+  option reltol=1e-4 vntol=1e-9 method=gear
+  run
+  let relative = v(out) - v(out)[0]
+  let first_at = v(start)[0] + 1.5 * v(period)[0] - 0.2e-6
+  let last_at = v(start)[0] + 4.5 * v(period)[0] - 0.2e-6
+  meas tran first find relative at = $&first_at
+  meas tran last find relative at = $&last_at
   let local = (last - first) / 3
   if abs(local / state[0] - 1) <= 0.05
     let state[1] = probe

@@ -1,19 +1,24 @@
 * integrator settling of a code 15 step to 0.1 % within phase 2, at 100, 150 and 300 pF
+.include ../build/netlist/params.spice
+.include phases.inc
 vdd vdd 0 {vdd}
-vref vref 0 0.65
-vcm vcm 0 0.40
-vrst rst 0 0
-vclk clk 0 pulse(0 {vdd} 1u 5n 5n 7.995u 16u)
-vup up 0 {vdd}
-vb0 b0 0 {vdd}
-vb1 b1 0 {vdd}
-vb2 b2 0 {vdd}
-vb3 b3 0 {vdd}
-xdut vdd 0 vref vcm clk rst up b0 b1 b2 b3 out integrator
-cl out 0 150p
+vref vref 0 {vref_level}
+vcm vcm 0 {vcm_level}
+vrsw rsw 0 0
+vupq upq 0 {vdd}
+vsel0 sel0 0 pwl(0 0 {code_at} 0 {code_at+phase_edge} {vdd})
+vsel1 sel1 0 pwl(0 0 {code_at} 0 {code_at+phase_edge} {vdd})
+vsel2 sel2 0 pwl(0 0 {code_at} 0 {code_at+phase_edge} {vdd})
+vsel3 sel3 0 pwl(0 0 {code_at} 0 {code_at+phase_edge} {vdd})
+xdut vdd 0 vref vcm p1 p2 p1e p2e sel0 sel1 sel2 sel3 upq rsw out integrator
+cl out 0 {bus_load}
 
-* the code flops at 0 and the reset released; with RST low and CLK static their state is otherwise free
-.ic v(out)=1.65 v(xdut.sum)=0.4 v(xdut.xctl.sel0)=0 v(xdut.xctl.sel1)=0 v(xdut.xctl.sel2)=0 v(xdut.xctl.sel3)=0 v(xdut.xctl.reset_q)={vdd}
+* the control reads its timing from these nodes
+vperiod period 0 {clock_period}
+vfirst start 0 {first}
+
+.tran 10n {first + 2*clock_period} 0 50n
+.ic v(out)=1.65 v(xdut.sum)={vcm_level}
 
 * starting values for the bias lines of the amplifier
 .nodeset v(xdut.pb)=2.2 v(xdut.nb)=0.9
@@ -22,14 +27,20 @@ cl out 0 150p
 option reltol=1e-4 vntol=1e-9 method=gear
 foreach load 100p 150p 300p
   alter cl $load
-  tran 10n 33u 0 50n
+  run
+  let period = v(period)[0]
+  let begin = v(start)[0]
   * sampled against mid-scale, because meas keeps 7 digits and 1 uV of 1.65 V is a whole band
   let relative = v(out) - 1.65
 
-  * the code 15 packet of cycle 1 integrates in its phase 2, from 25 us to 33 us
-  meas tran before find relative at = 16.9u
-  meas tran start find relative at = 24.9u
-  meas tran end find relative at = 32.9u
+  * the code 15 packet of cycle 1 integrates in its phase 2, which opens half a period into the cycle
+  let opens = begin + 1.5 * period
+  let when = begin + period - 0.1e-6
+  meas tran before find relative at = $&when
+  let when = opens - 0.1e-6
+  meas tran start find relative at = $&when
+  let when = begin + 2 * period - 0.1e-6
+  meas tran end find relative at = $&when
   let moved = relative - start
   let final = end - start
   * the top-plate switches take their channel charge back from SUM as phase 2 opens, so OUT
@@ -38,7 +49,7 @@ foreach load 100p 150p 300p
   let band = 1e-3 * abs(packet)
   let error = abs(moved - final)
   meas tran last when error = band fall = last
-  let settle = (last - 25e-6) * 1e6
+  let settle = (last - opens) * 1e6
   let packet_uv = packet * 1e6
   echo settle_{$load}_us = $&settle
   echo packet_{$load}_uv = $&packet_uv

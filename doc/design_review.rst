@@ -144,3 +144,41 @@ cdac and ``luabias size`` were tried as a new user would, and the extracted cdac
      - The manual compared Cu with the plan.
      - The manual gives Cu's figure and its reason from the kit's mismatch model.
      - Reference manual, cdac.
+
+Findings of the review of the control partition
+-----------------------------------------------
+
+The control was moved into its own cell, clockgen, so that the integrator's benches drive its phase inputs from sources. A review of the changed plan found P1 to P4. L1 and L2 were found while the partition was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - P1
+     - A bias_dac netlist that joins clockgen's SEL1 to the integrator's SEL2 and back passes LVS and an assembled bench of codes 1 and 15, and code 2 then integrates four units.
+     - clockgen has a capture bench with a walking 1 on B0 to B3 and UP, and the assembled bench runs codes 1, 2, 4, 8 and 15.
+     - Bench clockgen_capture with the project row clockgen_capture (no capture error) in signoff/integrator.toml. The assembled bench comes with bias_dac and stands in signoff/pending until then.
+   * - P2
+     - On the first extracted cdac code 15 stepped 5.1 % more than the sum of its branches, and a coupling between branches 2 and 3 alone puts the greatest ratio at code 12, so a bench of single-branch codes under-reads ratio_max.
+     - The step bench keeps every code from 1 to 15.
+     - benches/step.sp, whose ratio_min and ratio_max run over all fifteen codes, in signoff at three corners and over 40 mismatch samples.
+   * - P3
+     - A clockgen with 1 ns edges on P1E and 5 ns on P2E meets its gap and lead rows, while the charge that a top-plate switch leaves on SUM follows its gate edge.
+     - Every switch gate is driven by a gate and two inverters inside the integrator, and every phase input is redrawn by a chain of inverters before it, equally deep for the early and the late phases. clockgen has a row on its edge time.
+     - tests/test_phase_edges.py: unequal edges both ways move the Cu step and the down/up ratio by less than 0.2 % against equal 2 ns edges, and the same test fails a copy whose TC and TS come straight from their NAND and NOR gates. The project row clockgen_edge (at most 5 ns) in signoff.
+   * - P4
+     - With clockgen at transistor level a sorted refresh of eight targets takes 74 minutes of one core and an unsorted one about 3.4 hours.
+     - Only the short assembled bench runs clockgen at transistor level. The refresh bench drives the phases from sources and is split into runs of one channel.
+     - Comes with bias_dac, pending.
+   * - L1
+     - With buffers on the top-plate drivers only, the top-plate path was two stages deeper than the driven-plate path, which ate into the 3 ns lead, and unequal input edges moved the down/up ratio by 0.46 %.
+     - The driven-plate drivers end in the same buffers, and the input chains keep both paths equally deep.
+     - tests/test_phase_edges.py.
+   * - L2
+     - A branch selected in the gap after phase 2 turned its switch to VCM and its driven-plate switch off at the same moment. Both plates floated, the charge of the two switches pulled the top plate to -0.42 V, and the switch to SUM conducted. Each newly selected branch added about 1.5 uV, which read ratio_min 0.973 and a down/up ratio of 0.970 at tt.
+     - The code and direction reach the drivers through latches that are open while the early phase 1 is high, so a branch changes its state only once its top plate is held at VCM.
+     - The step bench at three corners and over 40 samples in signoff: the cycle after the last code-0 cycle moves OUT by less than 0.01 uV, and the ratio rows hold.

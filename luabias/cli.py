@@ -16,6 +16,11 @@ def command_size(args):
     size(args.spec, build=args.build)
 
 
+def command_netlist(args):
+    from luabias.size import rewrite
+    rewrite(build=args.build)
+
+
 def command_layout(args):
     from luabias.layout import draw
     from luabias.checks import check_cell
@@ -67,6 +72,10 @@ def parser():
     size.add_argument("spec")
     size.add_argument("--build", default="build")
     size.set_defaults(run=command_size)
+
+    netlist = commands.add_parser("netlist", help="write the netlists again from sizes.json, without sizing")
+    netlist.add_argument("--build", default="build")
+    netlist.set_defaults(run=command_netlist)
 
     layout = commands.add_parser("layout", help="draw a cell and run the layout checks")
     layout.add_argument("cell", choices=CELLS)

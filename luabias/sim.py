@@ -41,6 +41,8 @@ MARKER_LINE = re.compile(rf"^\s*{MARKER}\s*=\s*(\d+)\s*$")
 FAILED = re.compile(r"\bfailed\b", re.I)
 
 MODEL_DIRECTIVES = {".lib", ".include", ".inc", ".temp"}
+INCLUDE = re.compile(r"""^\s*\.inc(?:lude)?\s+['"]?([^'"\s]+)['"]?\s*$""", re.I)
+KIT_FILE = re.compile(r"/libs\.tech/|\.lib$")
 SEED_COMMANDS = {"setseed", "mc_source", "quit", "exit"}
 
 # reset and alterparam parse the circuit again, which draws new mismatch inside a sample
@@ -146,6 +148,31 @@ def scan(lines, where, first=1):
     return defined, cells, params
 
 
+def included(lines, path, first=1, parents=()):
+    """(line number, line) pairs of a deck, with the project's own .include files read in where they stand."""
+    for number, line in enumerate(lines, start=first):
+        match = INCLUDE.match(line)
+        if not match:
+            yield number, line
+            continue
+        name = match.group(1)
+        target = Path(name) if Path(name).is_absolute() else path.parent / name
+        if KIT_FILE.search(name):
+            raise LuabiasError(f"{path}:{number}: {name} is a model file, and luabias sim and signoff supply models")
+        if target.resolve() in (*parents, path.resolve()):
+            raise LuabiasError(f"{path}:{number}: {name} includes itself")
+        try:
+            text = target.read_text()
+        except FileNotFoundError:
+            raise LuabiasError(f"{path}:{number}: no file {target}; run luabias size first if it is a built file") from None
+        except (OSError, UnicodeDecodeError) as problem:
+            raise LuabiasError(f"{path}:{number}: cannot read {target}: {problem}") from None
+        for _, inner in included(text.splitlines(), target, 1, (*parents, path.resolve())):
+            if first_word(inner) in (".control", ".endc", ".end"):
+                raise LuabiasError(f"{target}: '{inner.strip()}' is not allowed in an included file")
+            yield number, inner
+
+
 def read_bench(name, benches):
     if not NAME.fullmatch(name):
         raise LuabiasError(f"bench name {name!r} is not a plain name")
@@ -160,7 +187,7 @@ def read_bench(name, benches):
         raise LuabiasError(f"{path}: the first line must be the title")
 
     body, control, inside = [], None, False
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in included(lines[1:], path, first=2):
         word = first_word(line)
         if inside:
             if word == ".endc":

@@ -385,7 +385,7 @@ def study_folder(build, offset_mv):
     return Path(build) / "study" / f"offset_{sign}{abs(offset_mv):g}mv"
 
 
-def write(sizes, build, generator):
+def write(sizes, build, generator, with_sizes=True):
     build = Path(build)
     sizes_path = build / "sizes.json"
     netlists = build / "netlist"
@@ -413,13 +413,35 @@ def write(sizes, build, generator):
             context = dict(contexts["integrator"], input_offset_mv=f"{offset:g}")
             write_cell(CELL_TEMPLATES["integrator"], context, beside(folder / "integrator.spice"), generator)
 
-        write_text(json.dumps(sizes, indent=2) + "\n", beside(sizes_path))
+        write_text(bench_parameters(sizes, generator), beside(netlists / PARAMETERS))
+        if with_sizes:
+            write_text(json.dumps(sizes, indent=2) + "\n", beside(sizes_path))
         for path, temporary in temporaries.items():
             os.replace(temporary, path)
     finally:
         for temporary in temporaries.values():
             temporary.unlink(missing_ok=True)
     return sizes_path, netlists
+
+
+# read by the benches through .include ../build/netlist/params.spice
+PARAMETERS = "params.spice"
+
+
+def bench_parameters(sizes, generator):
+    bench = sizes["bench"]
+    values = {
+        "vcm_level": f"{bench['vcm_v']:g}",
+        "vref_level": f"{bench['vref_v']:g}",
+        "clock_period": f"{bench['period_us']:g}u",
+        "bus_load": f"{bench['load_pf']:g}p",
+    }
+    lines = [
+        "* bench parameters from the design inputs",
+        f"* written by {generator}",
+        *(f".param {name}={value}" for name, value in values.items()),
+    ]
+    return "\n".join(lines) + "\n"
 
 
 def write_text(text, path):
@@ -440,6 +462,12 @@ def size(spec_path, build="build"):
         sizes = design(spec, corners, Bench(corners, runs, kit), kit, generator)
         sizes["amplifier"] = size_amplifier(spec, corners, sizes, build, runs, kit)
         sizes["reset"] = {"w_um": spec["reset.w_um"], "l_um": spec["reset.l_um"]}
+        sizes["bench"] = {
+            "vcm_v": round6(spec["supply.vcm"]),
+            "vref_v": round6(spec.vref),
+            "period_us": round6(1e6 / spec["clock.frequency_hz"]),
+            "load_pf": round6(spec["bus.load_pf"]),
+        }
         sizes["demux8"] = size_demux(spec, corners, sizes, runs, kit, generator)
 
     text = table(sizes, enforced_limits(spec, kit))
@@ -447,3 +475,22 @@ def size(spec_path, build="build"):
     print(text)
     print(f"\nwrote {sizes_path} and the netlists in {netlist_path}")
     return sizes
+
+
+def rewrite(build="build"):
+    """Write the netlists and bench parameters again from build/sizes.json, without sizing."""
+    path = Path(build) / "sizes.json"
+    try:
+        sizes = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise LuabiasError(f"no {path}; run luabias size first") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as problem:
+        raise LuabiasError(f"cannot read {path}: {problem}") from None
+    if not isinstance(sizes, dict) or "generator" not in sizes:
+        raise LuabiasError(f"{path} does not name the command that wrote it")
+    try:
+        written, netlists = write(sizes, build, sizes["generator"], with_sizes=False)
+    except KeyError as missing:
+        raise LuabiasError(f"{path} has no {missing}; run luabias size again") from None
+    print(f"wrote the netlists in {netlists} from {written}")
+

@@ -18,6 +18,7 @@ KEYS = [
     ("supply.vcm", float, POSITIVE),
     ("supply.vstep", float, POSITIVE),
     ("clock.frequency_hz", float, POSITIVE),
+    ("bus.load_pf", float, POSITIVE),
     ("step.target_uv", float, POSITIVE),
     ("step.min_uv", float, POSITIVE),
     ("step.max_uv", float, POSITIVE),

@@ -1,3 +1,5 @@
+import math
+import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,9 +13,13 @@ from luabias.sim import simulate
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 LIMITS = ROOT / "signoff" / "integrator.limits.toml"
+CORNERS = ("tt", "ss_hot", "ff_cold")
 
-PORTS = ["VDD", "VSS", "CLK", "RST", "UP", "B0", "B1", "B2", "B3"]
-PORTS += [f"{kind}{branch}" for branch in range(4) for kind in ("DR", "DC", "TC", "TS")] + ["RSW"]
+# one ngspice a job; CLOCKGEN_JOBS lowers the count on a shared machine
+JOBS = int(os.environ.get("CLOCKGEN_JOBS", "3"))
+
+PORTS = ["VDD", "VSS", "CLK", "RST", "UP", "B0", "B1", "B2", "B3", "P1", "P2", "P1E", "P2E"]
+PORTS += ["SEL0", "SEL1", "SEL2", "SEL3", "UPQ", "RSW"]
 
 # sg13_hv gate rating for a gate that swings the full supply
 RATED_LENGTH_UM = {"sg13_hv_nmos": 0.6, "sg13_hv_pmos": 0.5}
@@ -44,54 +50,50 @@ def device_misses(text):
     return misses
 
 
-def check_misses(figures):
+# checks over the corners of one bench; each returns the names of the figures that miss
+
+def values(results, name):
+    found = []
+    for corner, figures in results.items():
+        if name not in figures:
+            raise LuabiasError(f"corner {corner} printed no {name}")
+        for value in figures[name] if isinstance(figures[name], list) else [figures[name]]:
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise LuabiasError(f"corner {corner}: {name} = {value!r} is not a number")
+            found.append(value)
+    if not found:
+        raise LuabiasError(f"no corner printed {name}")
+    return found
+
+
+def phases_misses(results):
     misses = []
-    if figures["nonoverlap_ns"] < 5:
-        misses.append("nonoverlap")
-    if figures["early_lead_ns"] < 3:
-        misses.append("early_lead")
-    if figures["code0_toggles"] != 0:
-        misses.append("code0_toggles")
-    if figures["rst_idle"] != 1:
-        misses.append("rst_idle")
-    if figures["logic_errors"] != 0:
-        misses.append("logic")
+    if min(values(results, "gap_ns")) < 5:
+        misses.append("gap_ns")
+    if min(values(results, "lead_ns")) < 3:
+        misses.append("lead_ns")
+    if max(values(results, "edge_ns")) > 5:
+        misses.append("edge_ns")
     return misses
 
 
-def run(netlists, build, corners, bench="clockgen_phases"):
-    results = simulate(
-        bench, corners=corners, limits=str(LIMITS), benches=str(BENCHES),
-        netlists=str(netlists), build=str(build),
-    )
-    return {corner: samples[0] for corner, samples in results.items()}
+def capture_misses(results):
+    return ["capture_errors"] if max(values(results, "capture_errors")) != 0 else []
+
+
+def idle_misses(results):
+    misses = []
+    if max(values(results, "code0_toggles")) != 0:
+        misses.append("code0_toggles")
+    if min(values(results, "rst_idle")) != 1:
+        misses.append("rst_idle")
+    return misses
+
+
+CHECKS = {"clockgen_phases": phases_misses, "clockgen_capture": capture_misses, "clockgen_idle": idle_misses}
 
 
 # broken copies of the netlist, each made by replacing text that must be present
-
-def tie_early_to_late(text):
-    text = edit(text, r"^(XM[NP]TC\d_B \S+ )PH1E_N ", r"\1PH1L_N ", 8)
-    text = edit(text, r"^(XM[NP]TS\d_B \S+ )PH2E_N ", r"\1PH2L_N ", 8)
-    inverters = "".join(
-        f"XMNBROKEN{phase} PH{phase}L_N PH{phase}L VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1\n"
-        f"XMPBROKEN{phase} PH{phase}L_N PH{phase}L VDD VDD sg13_hv_pmos w=1.2u l=0.5u ng=1\n"
-        for phase in (1, 2)
-    )
-    return edit(text, r"^\.ends clockgen", inverters + ".ends clockgen", 1)
-
-
-def drop_clock_delay(text):
-    text = edit(text, r"^(XM[NP]PH1_B \S+ )CLKD_N ", r"\1CLKN ", 2)
-    return edit(text, r"^(XM[NP]PH2_B \S+ )CLKD ", r"\1CLKP ", 2)
-
-
-def select_branch0(text):
-    return edit(text, r"^(XM[NP]TC0_A \S+ )SEL0 ", r"\1VDD ", 2)
-
-
-def free_rsw(text):
-    return edit(text, r"^(XM[NP]RESET_Q RSW )RESET_Q ", r"\1CKN ", 2)
-
 
 def edit(text, pattern, replacement, count):
     edited, found = re.subn(pattern, replacement, text, flags=re.M)
@@ -100,46 +102,83 @@ def edit(text, pattern, replacement, count):
     return edited
 
 
+def short_delay_chain(text):
+    return edit(text, r"^(XM[NP]CLKD_N CLKD_N )CLK_S12 ", r"\1CLK_S4 ", 2)
+
+
+def late_phase_without_lead(text):
+    return edit(text, r"^(XM[NP]PH(\d)L_N PH\dL_N )PH\d_S4 ", r"\1PH\2 ", 4)
+
+
+def weak_p1_driver(text):
+    return edit(text, r"^(XM[NP]PH1L P1 .* l=)\S+ ", r"\g<1>20u ", 2)
+
+
+def swapped_capture(text):
+    text = edit(text, r"^(XM[NP]B1_MI_D \S+ )B1 ", r"\1SWAP ", 2)
+    text = edit(text, r"^(XM[NP]B2_MI_D \S+ )B2 ", r"\1B1 ", 2)
+    return edit(text, r"^(XM[NP]B1_MI_D \S+ )SWAP ", r"\1B2 ", 2)
+
+
+def sel0_follows_clock(text):
+    return edit(text, r"^(XM[NP]B0_SR_A SEL0 )B0_S1 ", r"\1CK ", 2)
+
+
+def free_rsw(text):
+    return edit(text, r"^(XM[NP]RESET_Q RSW )RESET_Q ", r"\1CKN ", 2)
+
+
 BROKEN = {
-    "early_lead": tie_early_to_late,
-    "nonoverlap": drop_clock_delay,
-    "code0_toggles": select_branch0,
-    "rst_idle": free_rsw,
+    "gap_ns": ("clockgen_phases", short_delay_chain),
+    "lead_ns": ("clockgen_phases", late_phase_without_lead),
+    "edge_ns": ("clockgen_phases", weak_p1_driver),
+    "capture_errors": ("clockgen_capture", swapped_capture),
+    "code0_toggles": ("clockgen_idle", sel0_follows_clock),
+    "rst_idle": ("clockgen_idle", free_rsw),
 }
+
+
+def run(netlists, build, corner, bench):
+    results = simulate(
+        bench, corners=corner, limits=str(LIMITS), benches=str(BENCHES),
+        netlists=str(netlists), build=str(build),
+    )
+    return results[corner][0]
 
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """Both benches on the nominal netlist at three corners and on every broken copy at tt, side by side."""
+    """Every bench on the nominal netlist at three corners and each broken copy at tt, one corner a job."""
     folder = tmp_path_factory.mktemp("clockgen")
     nominal = render(folder / "nominal")
-    jobs = {
-        "nominal": (nominal.parent, "tt,ss_hot,ff_cold", "clockgen_phases"),
-        "nominal idle": (nominal.parent, "tt,ss_hot,ff_cold", "clockgen_idle"),
-    }
-    for check, breaks in BROKEN.items():
+    jobs = {(bench, corner): (nominal.parent, bench) for bench in CHECKS for corner in CORNERS}
+    for check, (bench, breaks) in BROKEN.items():
         copy = folder / check / "clockgen.spice"
         copy.parent.mkdir()
         copy.write_text(breaks(nominal.read_text()))
-        jobs[check] = (copy.parent, "tt", "clockgen_phases")
-    jobs["rst_idle idle"] = (folder / "rst_idle", "tt", "clockgen_idle")
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        jobs[(check, "tt")] = (copy.parent, bench)
+
+    # the slow capture runs go first, so that the pool ends together
+    order = sorted(jobs, key=lambda job: jobs[job][1] != "clockgen_capture")
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         futures = {
-            name: pool.submit(run, netlists, folder / "build" / name.replace(" ", "_"), corners, bench)
-            for name, (netlists, corners, bench) in jobs.items()
+            (name, corner): pool.submit(run, jobs[(name, corner)][0], folder / "build" / f"{name}_{corner}", corner, jobs[(name, corner)][1])
+            for name, corner in order
         }
     results = {}
-    for name, future in futures.items():
+    for (name, corner), future in futures.items():
         try:
-            results[name] = future.result()
+            figures = future.result()
         except LuabiasError as error:
-            results[name] = error
+            figures = error
+        results.setdefault(name, {})[corner] = figures
     return results
 
 
 def figures_of(runs, name):
-    if isinstance(runs[name], LuabiasError):
-        pytest.fail(f"{name}: {runs[name]}")
+    for corner, figures in runs[name].items():
+        if isinstance(figures, LuabiasError):
+            pytest.fail(f"{name} at {corner}: {figures}")
     return runs[name]
 
 
@@ -169,37 +208,76 @@ def test_device_rules_just_past_the_limit(line, flagged):
 def test_netlist_without_the_cell_is_refused(tmp_path):
     (tmp_path / "clockgen.spice").write_text(".subckt clockgenx A\n.ends clockgenx\n")
     with pytest.raises(LuabiasError, match="has no .subckt clockgen"):
-        run(tmp_path, tmp_path / "build", "tt")
+        run(tmp_path, tmp_path / "build", "tt", "clockgen_phases")
 
 
-# bench
-
-def test_checks_pass_at_every_corner(runs):
-    for corner, figures in figures_of(runs, "nominal").items():
-        print(corner, {name: figures[name] for name in ("nonoverlap_ns", "early_lead_ns", "idd_ua")})
-        assert check_misses(figures) == [], corner
+@pytest.mark.parametrize("breaks", [breaks for _, breaks in BROKEN.values()])
+def test_broken_copy_changes_the_netlist(tmp_path, breaks):
+    text = render(tmp_path).read_text()
+    assert breaks(text) != text
 
 
-def test_reset_state_at_every_static_input(runs):
-    for corner, figures in figures_of(runs, "nominal idle").items():
-        print(corner, figures)
-        assert figures["rst_idle"] == 1, corner
+# benches
+
+@pytest.mark.parametrize("bench", sorted(CHECKS))
+def test_checks_pass_at_every_corner(runs, bench):
+    results = figures_of(runs, bench)
+    for corner, figures in results.items():
+        print(bench, corner, figures)
+    assert CHECKS[bench](results) == []
 
 
 @pytest.mark.parametrize("check", sorted(BROKEN))
 def test_broken_copy_fails_its_check(runs, check):
-    assert check in check_misses(figures_of(runs, check)["tt"])
+    bench = BROKEN[check][0]
+    assert check in CHECKS[bench](figures_of(runs, check))
 
 
-def test_free_rsw_fails_the_idle_bench(runs):
-    assert figures_of(runs, "rst_idle idle")["tt"]["rst_idle"] == 0
+# check functions
 
-
-@pytest.mark.parametrize("figures, expected", [
-    ({"nonoverlap_ns": 5.0, "early_lead_ns": 3.0, "code0_toggles": 0, "rst_idle": 1, "logic_errors": 0}, []),
-    ({"nonoverlap_ns": 4.99, "early_lead_ns": 3.0, "code0_toggles": 0, "rst_idle": 1, "logic_errors": 0}, ["nonoverlap"]),
-    ({"nonoverlap_ns": 5.0, "early_lead_ns": 2.99, "code0_toggles": 1, "rst_idle": 0, "logic_errors": 2},
-     ["early_lead", "code0_toggles", "rst_idle", "logic"]),
+@pytest.mark.parametrize("results, expected", [
+    ({"tt": {"gap_ns": 5.0, "lead_ns": 3.0, "edge_ns": 5.0}}, []),
+    ({"tt": {"gap_ns": 4.99, "lead_ns": 3.0, "edge_ns": 5.0}}, ["gap_ns"]),
+    ({"tt": {"gap_ns": 5.0, "lead_ns": 2.99, "edge_ns": 5.0}}, ["lead_ns"]),
+    ({"tt": {"gap_ns": 5.0, "lead_ns": 3.0, "edge_ns": 5.01}}, ["edge_ns"]),
+    ({"tt": {"gap_ns": 20.0, "lead_ns": 9.0, "edge_ns": 1.0}, "ss_hot": {"gap_ns": 4.9, "lead_ns": 2.9, "edge_ns": 5.1}},
+     ["gap_ns", "lead_ns", "edge_ns"]),
+    ({"tt": {"gap_ns": 4.9, "lead_ns": 2.9, "edge_ns": 5.1}, "ss_hot": {"gap_ns": 20.0, "lead_ns": 9.0, "edge_ns": 1.0}},
+     ["gap_ns", "lead_ns", "edge_ns"]),
+    ({"tt": {"gap_ns": [20.0, 4.9], "lead_ns": [2.9, 9.0], "edge_ns": [1.0, 5.1]}}, ["gap_ns", "lead_ns", "edge_ns"]),
 ])
-def test_check_limits(figures, expected):
-    assert check_misses(figures) == expected
+def test_phases_limits(results, expected):
+    assert phases_misses(results) == expected
+
+
+@pytest.mark.parametrize("results, expected", [
+    ({"tt": {"capture_errors": 0}}, []),
+    ({"tt": {"capture_errors": 1}}, ["capture_errors"]),
+    ({"tt": {"capture_errors": 0}, "ff_cold": {"capture_errors": 2}}, ["capture_errors"]),
+    ({"tt": {"capture_errors": 2}, "ff_cold": {"capture_errors": 0}}, ["capture_errors"]),
+])
+def test_capture_limit(results, expected):
+    assert capture_misses(results) == expected
+
+
+@pytest.mark.parametrize("results, expected", [
+    ({"tt": {"code0_toggles": 0, "rst_idle": 1}}, []),
+    ({"tt": {"code0_toggles": 1, "rst_idle": 1}}, ["code0_toggles"]),
+    ({"tt": {"code0_toggles": 0, "rst_idle": 0}}, ["rst_idle"]),
+    ({"tt": {"code0_toggles": 0, "rst_idle": 1}, "ss_hot": {"code0_toggles": 3, "rst_idle": 0}}, ["code0_toggles", "rst_idle"]),
+    ({"tt": {"code0_toggles": 3, "rst_idle": 0}, "ss_hot": {"code0_toggles": 0, "rst_idle": 1}}, ["code0_toggles", "rst_idle"]),
+])
+def test_idle_limits(results, expected):
+    assert idle_misses(results) == expected
+
+
+@pytest.mark.parametrize("check, results", [
+    (phases_misses, {"tt": {"gap_ns": 20.0, "lead_ns": 9.0}}),
+    (phases_misses, {"tt": {"gap_ns": float("nan"), "lead_ns": 9.0, "edge_ns": 1.0}}),
+    (capture_misses, {"tt": {"capture_errors": "none"}}),
+    (capture_misses, {}),
+    (idle_misses, {"tt": {"rst_idle": 1}}),
+])
+def test_missing_or_garbled_figure_fails(check, results):
+    with pytest.raises(LuabiasError):
+        check(results)

@@ -1,5 +1,6 @@
 import math
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -11,10 +12,21 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 LIMITS = ROOT / "signoff" / "integrator.limits.toml"
+PARAMETERS = ROOT / "build" / "netlist" / "params.spice"
 
-# VCM, VREF - VCM and the mid-scale level in the benches
-VCM = 0.4
-VSTEP = 0.25
+
+def bench_parameters():
+    try:
+        text = PARAMETERS.read_text()
+    except FileNotFoundError:
+        pytest.fail(f"no {PARAMETERS}; run luabias size first")
+    return {name.lower(): kit.number(value) for name, value in re.findall(r"^\.param\s+(\w+)=(\S+)", text, re.M)}
+
+
+# VREF - VCM, the clock period and the mid-scale level in the benches
+BENCH = bench_parameters()
+VSTEP = BENCH["vref_level"] - BENCH["vcm_level"]
+PERIOD_US = BENCH["clock_period"] * 1e6
 MID = 1.65
 
 # the benches' own target for an ideal integrator
@@ -25,9 +37,9 @@ SETTLE_CODE = 15
 LOADS = ("100p", "150p", "300p")
 BAND = 1e-3
 
-# CLK falls at 25 us, and its 10 ns copy closes the top-plate switches about 15 ns later
-PHASE_OPENS_US = 0.015
-SETTLE_END_US = 7.9
+# the late phase 2, which moves the driven plates, crosses half supply 13.6 ns after the half period
+PHASE_OPENS_US = 0.0136
+SETTLE_END_US = PERIOD_US / 2 - 0.1
 
 # range
 RANGE_CODE = 8
@@ -61,6 +73,17 @@ def case_copy(folder, case, *edits):
     folder.mkdir()
     (folder / "integrator.spice").write_text(text)
     return folder
+
+
+def bench_copy(folder, bench, text, phases=None):
+    """A benches folder holding one deck, with its includes where the deck looks for them."""
+    benches = folder / "benches"
+    benches.mkdir()
+    (benches / f"{bench}.sp").write_text(text)
+    (benches / "phases.inc").write_text(phases or (BENCHES / "phases.inc").read_text())
+    (folder / "build" / "netlist").mkdir(parents=True)
+    shutil.copy(PARAMETERS, folder / "build" / "netlist")
+    return benches
 
 
 def figures(bench, netlists, build, benches=BENCHES):
@@ -176,19 +199,9 @@ def ramp_ideal(tmp_path_factory):
     return figures("ramp", CASES / "ideal_integrator", tmp_path_factory.mktemp("ramp"))
 
 
-def ramp_leak_uv(given):
-    """OUT drift a cycle from the bench's rshunt, across SUM for 16 us and the top plate at code 1 for 8 us."""
-    text = (BENCHES / "ramp.sp").read_text()
-    match = re.search(r"\brshunt\s*=\s*(\S+)", text, re.I)
-    if not match:
-        pytest.fail("benches/ramp.sp sets no rshunt")
-    return VCM * 24e-6 / (kit.number(match.group(1)) * given["cf"]) * 1e6
-
-
 def test_ramp_ideal_integrator(ramp_ideal):
     given = parameters(CASES / "ideal_integrator")
-    assert ramp_ideal["ramp_step_uv"] == pytest.approx(unit_step_uv(given), rel=TOLERANCE)
-    assert ramp_ideal["ramp_step_uv"] == pytest.approx(unit_step_uv(given) + ramp_leak_uv(given), rel=5e-4)
+    assert ramp_ideal["ramp_step_uv"] == pytest.approx(unit_step_uv(given), rel=5e-4)
     assert ramp_ideal["deviation_steps"] < 0.05
 
 
@@ -205,6 +218,75 @@ def test_ramp_bowed_step(tmp_path, ramp_ideal):
     assert estimate / 2 < printed["deviation_steps"] < estimate * 2
 
 
+# stop
+
+# the leaks act from the code edge of the stop or the reversal, 6 ns into its cycle, to the sample taken 0.2 us
+# before phase 2 of the next cycle
+LEAK_WINDOW_S = 1.5 * PERIOD_US * 1e-6 - 0.2e-6 - 6e-9
+
+# currents into SUM after the stop (code 0, UPQ low) and while stepping up at code 1
+LEAKS = """bstopleak VSS SUM i = {stop} * (1 - v(select0,VSS)) * (1 - v(select1,VSS)) * (1 - v(select2,VSS))
++ * (1 - v(select3,VSS)) * (1 - v(upward,VSS))
+breversalleak VSS SUM i = {reversal} * v(select0,VSS) * v(upward,VSS)
+"""
+
+
+def leaky_case(folder, stop_steps, reversal_steps):
+    """A copy of the ideal integrator whose leaks give the stop and reversal errors asked for."""
+    given = parameters(CASES / "ideal_integrator")
+    charge = given["cu"] * VSTEP
+    period = PERIOD_US * 1e-6
+
+    # the up leak also enters the reference step, so both errors are divided by 1 plus its steps a cycle
+    ratio = (LEAK_WINDOW_S - period) / period
+    steps_a_cycle = reversal_steps / (ratio - reversal_steps)
+    reversal = -steps_a_cycle * charge / period
+    stop = -stop_steps * charge * (1 + steps_a_cycle) / LEAK_WINDOW_S
+    leaks = LEAKS.format(stop=f"{stop:.6e}", reversal=f"{reversal:.6e}")
+    return case_copy(folder, "ideal_integrator", (".ends integrator", leaks + ".ends integrator"))
+
+
+def test_stop_ideal_integrator(tmp_path):
+    given = parameters(CASES / "ideal_integrator")
+    printed = figures("stop", CASES / "ideal_integrator", tmp_path)
+    assert printed["step_cu_uv"] == pytest.approx(unit_step_uv(given), rel=TOLERANCE)
+    assert abs(printed["stop_error_steps"]) < 0.01
+    assert abs(printed["reversal_error_steps"]) < 0.01
+    assert printed["error_steps"] < 0.01
+
+
+@pytest.mark.parametrize("steps", [0.55, 0.45])
+def test_stop_leak_at_limit(tmp_path, steps):
+    netlists = leaky_case(tmp_path / "netlist", -steps, 0)
+    printed = figures("stop", netlists, tmp_path / "build")
+    assert printed["stop_error_steps"] == pytest.approx(-steps, abs=0.01)
+    assert printed["error_steps"] == pytest.approx(steps, abs=0.01)
+    assert (printed["error_steps"] > 0.5) == (steps > 0.5)
+
+
+@pytest.mark.parametrize("stop, reversal", [(-0.3, -0.1), (-0.1, -0.3)])
+def test_stop_larger_error(tmp_path, stop, reversal):
+    netlists = leaky_case(tmp_path / "netlist", stop, reversal)
+    printed = figures("stop", netlists, tmp_path / "build")
+    assert printed["stop_error_steps"] == pytest.approx(stop, abs=0.01)
+    assert printed["reversal_error_steps"] == pytest.approx(reversal, abs=0.01)
+    larger = "stop_error_steps" if abs(stop) > abs(reversal) else "reversal_error_steps"
+    assert printed["error_steps"] == pytest.approx(abs(printed[larger]), rel=1e-6)
+
+
+def test_stop_sees_early_code(tmp_path):
+    # code and direction change 10 ns before the cycle, while the late phase 2 still drives the plates and the
+    # top plates still sit on SUM, so the reversal takes the last down packet back
+    phases = (BENCHES / "phases.inc").read_text()
+    early, count = re.subn(r"^\.param code_at=.*$", ".param code_at={first - 10n}", phases, flags=re.M)
+    assert count == 1
+    benches = bench_copy(tmp_path, "stop", (BENCHES / "stop.sp").read_text(), early)
+
+    printed = figures("stop", CASES / "ideal_integrator", tmp_path / "build", benches)
+    assert printed["reversal_error_steps"] == pytest.approx(1, abs=0.01)
+    assert printed["error_steps"] > 0.5
+
+
 # garbled decks
 
 @pytest.mark.parametrize("bench, case", [
@@ -212,14 +294,13 @@ def test_ramp_bowed_step(tmp_path, ramp_ideal):
     ("supply", "ideal_integrator_supply"),
     ("range", "ideal_integrator_clamp"),
     ("ramp", "ideal_integrator"),
+    ("stop", "ideal_integrator"),
 ])
 def test_bench_without_tran_fails(tmp_path, bench, case):
     text = (BENCHES / f"{bench}.sp").read_text()
-    garbled, count = re.subn(r"^\s*tran\s.*\n", "", text, flags=re.M)
-    assert count >= 1
-    benches = tmp_path / "benches"
-    benches.mkdir()
-    (benches / f"{bench}.sp").write_text(garbled)
+    garbled, count = re.subn(r"^\.tran\s.*\n", "", text, flags=re.M)
+    assert count == 1
+    benches = bench_copy(tmp_path, bench, garbled)
 
     with pytest.raises(LuabiasError, match="ngspice reported"):
         figures(bench, CASES / case, tmp_path / "build", benches)

@@ -72,6 +72,13 @@ def test_nominal_two_corners(tmp_path, capsys):
     assert deck.count(".include ") == 2
 
 
+def test_included_file_is_read_in(tmp_path):
+    sim.simulate("sim_include", **options(tmp_path))
+    assert results(tmp_path, "sim_include")["corners"]["tt"]["samples"][0]["gate_v"] == pytest.approx(1.25)
+    deck = (tmp_path / "sim" / "sim_include" / "tt" / "run.sp").read_text()
+    assert ".param gate_level=1.25" in deck and "sim_gate.inc" not in deck
+
+
 def test_same_seed_same_samples(tmp_path):
     first = samples(tmp_path / "first", 11)
     again = samples(tmp_path / "again", 11)
@@ -152,6 +159,10 @@ def test_missing_ngspice(tmp_path):
         ("sim_orphan", [], "instantiates sim_missing, .*run luabias size first"),
         ("sim_reset", ["--mc", "2"], "'reset' parses the circuit again"),
         ("sim_pair", ["--limits", str(CASES / "nothere.toml")], "nothere.toml: no such file"),
+        ("sim_include_missing", [], r"sim_include_missing.sp:2: no file .*sim_nothere.inc"),
+        ("sim_include_self", [], r"sim_include_self.sp:2: sim_include_self.sp includes itself"),
+        ("sim_include_models", [], r"sim_include_models.sp:2: .*cornerMOShv.lib is a model file"),
+        ("sim_include_control", [], r"sim_control.inc: '.control' is not allowed in an included file"),
     ],
 )
 def test_refused_before_anything_is_written(tmp_path, capsys, bench, extra, message):

@@ -1,10 +1,12 @@
 import json
+import os
 import re
 from pathlib import Path
 
 import pytest
 
 from luabias import cli, kit, ngspice
+from luabias import size as size_module
 from luabias.errors import LuabiasError
 from luabias.netlist import BRANCH_UNITS
 from luabias.size import size, table
@@ -286,3 +288,45 @@ def test_unit_charge_in_sizes(sized):
     for corner, charge in sizes["unit_charge_fc"].items():
         assert charge == pytest.approx(sizes["cu"]["c_ff"][corner] * sizes["vstep_v"], rel=1e-5)
     assert "residual" not in sizes
+
+
+# bench parameters and netlists written again
+
+def test_bench_parameters_written(sized):
+    sizes, build = sized
+    text = (build / "netlist" / "params.spice").read_text()
+    assert "written by luabias size spec/bias_dac.toml" in text
+    assert ".param vcm_level=0.4\n" in text and ".param vref_level=0.65\n" in text
+    assert ".param clock_period=16u\n" in text and ".param bus_load=150p\n" in text
+
+
+def test_changed_inputs_reach_the_parameters():
+    bench = {"vcm_v": 0.3, "vref_v": 0.55, "period_us": 20.0, "load_pf": 100.0}
+    text = size_module.bench_parameters({"bench": bench}, "test")
+    assert ".param vcm_level=0.3\n" in text and ".param vref_level=0.55\n" in text
+    assert ".param clock_period=20u\n" in text and ".param bus_load=100p\n" in text
+
+
+def test_netlists_written_again_without_sizing(sized, tmp_path):
+    sizes, build = sized
+    copy = tmp_path / "build"
+    copy.mkdir()
+    (copy / "sizes.json").write_text((build / "sizes.json").read_text())
+    os.utime(copy / "sizes.json", (1e9, 1e9))
+    size_module.rewrite(copy)
+    for name in ("cdac", "integrator", "clockgen", "params"):
+        assert (copy / "netlist" / f"{name}.spice").read_text() == (build / "netlist" / f"{name}.spice").read_text()
+    assert (copy / "sizes.json").stat().st_mtime == 1e9
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [(None, "no .*sizes.json; run luabias size first"), ("{garbled", "cannot read"), ("{}", "does not name"),
+     ('{"generator": "x"}', "has no '\\w+'; run luabias size again")],
+)
+def test_rewrite_refuses_bad_sizes(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "sizes.json").write_text(text)
+    with pytest.raises(LuabiasError, match=message):
+        size_module.rewrite(tmp_path)
+    assert not (tmp_path / "netlist").exists()

@@ -1,4 +1,5 @@
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -9,9 +10,17 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 LIMITS = ROOT / "signoff" / "integrator.limits.toml"
 CASE = ROOT / "tests" / "cases" / "ideal_integrator"
+PARAMETERS = ROOT / "build" / "netlist" / "params.spice"
 
-# VREF - VCM in the step bench
-VSTEP = 0.25
+
+def vstep():
+    """VREF - VCM in the step bench, from the parameters that luabias size writes."""
+    try:
+        text = PARAMETERS.read_text()
+    except FileNotFoundError:
+        pytest.fail(f"no {PARAMETERS}; run luabias size first")
+    given = {name.lower(): kit.number(value) for name, value in re.findall(r"^\.param\s+(\w+)=(\S+)", text, re.M)}
+    return given["vref_level"] - given["vcm_level"]
 
 # the bench's own target for an ideal integrator
 TOLERANCE = 0.005
@@ -23,7 +32,7 @@ def capacitor_step_uv():
     text = (CASE / "integrator.spice").read_text()
     header = re.search(r"^\.subckt\s+integrator\s+(.*)$", text, re.M | re.I).group(1)
     given = {name.lower(): kit.number(value) for name, value in re.findall(r"(\w+)=(\S+)", header)}
-    return given["cu"] * VSTEP / given["cf"] * 1e6
+    return given["cu"] * vstep() / given["cf"] * 1e6
 
 
 def bench_copy(folder, *edits):
@@ -34,6 +43,11 @@ def bench_copy(folder, *edits):
         text = text.replace(old, new)
     folder.mkdir()
     (folder / "step.sp").write_text(text)
+
+    # the deck's includes, where it looks for them
+    shutil.copy(BENCHES / "phases.inc", folder)
+    (folder.parent / "build" / "netlist").mkdir(parents=True)
+    shutil.copy(PARAMETERS, folder.parent / "build" / "netlist")
     return folder
 
 

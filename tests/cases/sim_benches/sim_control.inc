@@ -1,0 +1,3 @@
+.control
+op
+.endc
