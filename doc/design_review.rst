@@ -19,7 +19,7 @@ Findings of the first review
      - With one top node shared by all 15 units, the amplifier offset moves (15 Cu + Cpar) Vos onto Cf in every cycle whatever the code. The ratio rows leave 0.9 to 1.1 near -1.6 mV or +1.9 mV of offset, which the kit's mismatch reaches, and code 0 drifts by about 7 uV a cycle.
      - high
      - Each unit has its own pair of top-plate switches, only the selected branches are clocked, unselected plates stay at VCM, and code 0 toggles no switch. Offset and switch residuals then scale with the code and become a gain error.
-     - cdac netlist and layout (one switch pair for each unit, in LVS). The step bench over 20 of its 40 mismatch samples and the offset study at plus and minus 3 mV, at schematic level (reference manual, Integrator).
+     - cdac netlist and layout (one switch pair for each unit, in LVS). The step bench at three corners and over 40 mismatch samples in signoff, at schematic level (reference manual, Integrator); the offset study at plus and minus 3 mV ran before the control partition and not since.
    * - R2
      - Cm of 10 pF and a 14 pF hold capacitor as single MIM devices break the kit's rule MIM.g (5625 um2 per device).
      - high
@@ -77,11 +77,11 @@ Each case below holds for the plan as written. None of the parts it concerns is 
    * - S1
      - The clock edge that ends phase 2 also loads new values of B and UP. If the code latches switch the driven plates before the top-plate switches to SUM have opened, a downward stop (B from 15 to 0 with UP low) or an UP reversal pulls part of the last packet back, up to 15 steps. An upward ramp that stops is not affected, so upward step benches cannot show it.
      - B and UP are captured on the rising edge of CLK, but reach the switch gating only after early phase 2 has opened and before phase 1 starts.
-     - Not built yet. Project row integrator stop_error (downward stop and UP reversal), pending until the clock generator and its bench exist.
+     - Bench stop (downward stop and UP reversal) with the project row stop_error in signoff/integrator.toml. The integrator's code latches, open while the early phase 1 is high, take a new code only once the packet on SUM is done.
    * - S2
      - The offset charge keeps its sign in both directions, so an up step is Cu (Vstep + Vos) / Cf and a down step Cu (Vstep - Vos) / Cf. With Vos of 1 mV they differ by 0.8 %, and unsorted refresh, which steps up and down between channels, drifts by about 5 steps for every 50 mV travelled up and back.
      - The step bench prints the ratio of down to up steps over the mismatch samples. An unsorted pass starts from RST and counts up and down steps with separately measured step sizes.
-     - Not built yet. Project rows integrator down_up_ratio_low and down_up_ratio_high, and bias_dac unsorted_drift for the held voltages after unsorted refresh, all pending.
+     - The step bench prints down_up_ratio at three corners and over 40 samples in signoff, with the project rows down_up_ratio_low and down_up_ratio_high (pending: up to 1.038 over the samples). bias_dac unsorted_drift stays pending until bias_dac exists.
    * - S3
      - A change of one target connects all eight channels under RST, so the seven unchanged electrodes are pulled to VCM and recover only when the ramp reaches their codes, up to 0.45 s later at code 1.
      - The all-channel write is used only at power-up. After a target change only the changed channels join, one per cycle, at their new codes.
@@ -107,7 +107,7 @@ cdac and ``luabias size`` were tried as a new user would, and the extracted cdac
    * - F2
      - With an idealised amplifier, OUT drifted at code 0 by up to 2.3 uV a cycle, and the code 1 step depended on the time step.
      - Every integrating bench uses the gear method and prints its code-0 drift per cycle.
-     - The goal on cdac_step.drift_pct (under 1 %) in signoff. The integrator's step bench prints drift_pct as well; at ss_hot it reads 1.18 % on the schematic, which stands as a miss in the reference manual (Integrator) until the step bench runs in signoff.
+     - The goals on cdac_step.drift_pct and step.drift_pct (under 1 %) in signoff. The integrator's step bench reads at most 0.32 % (ss_hot) on the schematic.
    * - F3
      - The layout check took a unit's branch from its cell name. A rewired unit with its old name passed, swapped names failed with no change of the circuit, and an outer p-tap ring around the array would have hidden a deleted switch-group ring.
      - The check traces each unit's plates to the switches of its branch, and each switch group needs a ring that encloses no other group and no unit.

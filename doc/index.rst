@@ -97,7 +97,7 @@ The unit capacitor is sized from its mismatch. The kit's MIM mismatch model give
      - 4.57
      - 2.21
 
-Cf is five plates of 65.86 um square (4338 um2 each). The Cu step in this table is the capacitor ratio alone. The switch charge (channel charge plus overlap charge at the corner's supply) of one top-plate switch is larger than the unit's own charge Cu Vstep, so the two equal top-plate switches must cancel well. How well they cancel is not estimated here. The integrator's step bench measures what is left of it, 1.9 uV a cycle at code 1 and tt (76.90 uV against the 75.00 uV ratio; reference manual, Integrator).
+Cf is five plates of 65.86 um square (4338 um2 each). The Cu step in this table is the capacitor ratio alone. The switch charge (channel charge plus overlap charge at the corner's supply) of one top-plate switch is larger than the unit's own charge Cu Vstep, so the two equal top-plate switches must cancel well. How well they cancel is not estimated here. The integrator's step bench measures what is left of it, -1.3 uV a cycle at code 1 and tt (73.72 uV against the 75.00 uV ratio; reference manual, Integrator).
 
 Layout of cdac
 --------------

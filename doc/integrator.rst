@@ -1,12 +1,14 @@
 Integrator
 ==========
 
-The cell ``integrator`` assembles the input capacitor array ``cdac``, the amplifier ``ota`` with its bias ``bias``, the feedback capacitor Cf, the reset switch and the control cell ``clockgen``. ``luabias size`` writes its netlist from templates/integrator.spice.j2, and every bench of the plan is a deck in benches/. The integrator is simulated at schematic level. Its layout is not drawn yet.
+The DAC is the pair ``clockgen`` and ``integrator``. ``clockgen`` makes the non-overlapping phases and captures the code, the direction and the reset. ``integrator`` holds the input capacitor array ``cdac``, the amplifier ``ota`` with its bias ``bias``, the feedback capacitor Cf, the reset switch and the gate driver of every switch. ``luabias size`` writes both netlists from templates/clockgen.spice.j2 and templates/integrator.spice.j2, and build/netlist/params.spice with the bench parameters. Both cells are simulated and signed off at schematic level; their layouts are not drawn yet.
+
+The control holds most of the transistors and nearly all of the simulation time, while the step depends on it only through the timing of its phases. The integrator's benches therefore drive its phase inputs from sources with the least gap and lead that clockgen's own rows guarantee, and the drivers inside the integrator draw every edge that a switch sees.
 
 Design
 ------
 
-SUM is the inverting input of the amplifier, and VCM its non-inverting input. Cf is five cap_cmim plates of 65.86 um square between SUM and OUT, with their top plates on SUM. The reset switch is an sg13_hv_nmos (W = 1 um, L = 0.6 um) from OUT to SUM, whose gate RSW comes from the control.
+SUM is the inverting input of the amplifier, and VCM its non-inverting input. Cf is five cap_cmim plates of 65.86 um square between SUM and OUT, with their top plates on SUM. The reset switch is an sg13_hv_nmos (W = 1 um, L = 0.6 um) from OUT to SUM.
 
 .. list-table:: Ports of integrator
    :header-rows: 1
@@ -17,27 +19,50 @@ SUM is the inverting input of the amplifier, and VCM its non-inverting input. Cf
      - supply, 3.3 V (3.0 V at ss_hot) and ground
    * - VREF, VCM
      - step reference (VCM + 0.25 V) and the common-mode and reset level (0.40 V)
-   * - CLK
-     - 62.5 kHz, one step per cycle
-   * - RST
-     - high closes the reset switch and clears the code at once; its release is taken at the next capture
-   * - UP
-     - high steps up, low steps down
-   * - B0 to B3
-     - input capacitor code
+   * - P1, P2
+     - late phases, for the driven-plate switches
+   * - P1E, P2E
+     - early phases, for the top-plate switches; each falls before its late phase
+   * - SEL0 to SEL3
+     - captured code, selecting branches of 1, 2, 4 and 8 units
+   * - UPQ
+     - captured direction, high steps up
+   * - RSW
+     - high closes the reset switch and clears the code latches
    * - OUT
      - DAC output
 
-SUM, the top nodes T1 to T15 inside cdac, the bias lines PB and NB and the control's state (SEL0 to SEL3, RESET_Q) are internal nets that the benches name.
+.. list-table:: Ports of clockgen
+   :header-rows: 1
+
+   * - port
+     - function
+   * - VDD, VSS
+     - supply and ground
+   * - CLK
+     - 62.5 kHz, one step per cycle; phase 1 follows CLK high, phase 2 CLK low
+   * - RST
+     - high clears SEL0 to SEL3 and UPQ and sets RSW at once; the release is taken at the next capture
+   * - UP, B0 to B3
+     - direction and code, captured when the late phase 2 falls, 10 to 20 ns after CLK rises
+   * - P1, P2, P1E, P2E, SEL0 to SEL3, UPQ, RSW
+     - the integrator's inputs of the same names
+
+SUM, the top nodes T1 to T15 and the driven plates D0 to D3 inside cdac, and the bias lines PB and NB are internal nets that the benches name.
 
 Control
 -------
 
-``clockgen`` is drawn from sg13_hv devices at 3.3 V. A chain of twelve slow inverters (long channels) delays CLK. Phase 1 is the NOR of the complements of CLK and of the delayed copy, so it starts only once the delayed copy has risen and ends as soon as CLK falls. Phase 2 is the same with CLK and the delayed copy themselves. Each phase is buffered into its early version (PH1E, PH2E) and then, through four more slow inverters, into its late version (PH1L, PH2L). The early version therefore opens its switches before the late one, and because the clock delay is longer than the late phases' extra delay, neither phase starts before the other's late version has ended.
+``clockgen`` is drawn from sg13_hv devices at 3.3 V. A chain of twelve slow inverters (long channels) delays CLK. Phase 1 is the NOR of the complements of CLK and of the delayed copy, so it starts only once the delayed copy has risen and ends as soon as CLK falls. Phase 2 is the same with CLK and the delayed copy themselves. Each phase is buffered into its early version (P1E, P2E) and then, through four more slow inverters, into its late version (P1, P2). B0 to B3 and UP are captured by master-slave flops on the falling edge of P2, and RST clears them through NOR gates in both latches. A fifth flop, loaded with VDD, takes RSW low at the first capture after RST has fallen.
 
-B0 to B3 and UP are captured by master-slave flops on the falling edge of PH2L, that is after the top-plate switches to SUM have opened and before phase 1 starts, so a new code or direction never changes a packet that is still on SUM. RST clears the flops through NOR gates in both latches and sets RSW at once. A fifth flop, loaded with VDD, takes RSW low at the first capture after RST has fallen. Each branch has four gate drivers.
+Gate drivers
+------------
 
-.. list-table:: Switch gating of branch b (sel is the captured B_b, up the captured UP)
+Every switch gate is driven by a two-input gate and two inverters inside the integrator, and the last inverter has one finger for each unit of its branch, so that every switch sees an edge drawn by its own driver into a load that scales with it. The TC and TS drivers of a branch are drawn alike, because the charge that a top-plate switch leaves on SUM follows its gate edge, and equal edges make the charges of the two switches cancel to first order. Each phase input passes a chain of inverters before the gates (three for P1E and P2E, two for P1 and P2, with the AOI gates that steer the driven plates), so that the switch edges do not follow the input edges, and the early and the late phases pass equally many stages on their way to the switches, which keeps the lead that clockgen gives.
+
+SEL0 to SEL3 and UPQ reach the gates through latches that are open while the early phase 1 is high and that RSW clears. clockgen changes the code in the gap after phase 2, and without the latches a newly selected branch opened its switch to VCM and its driven-plate switch at the same moment. Both plates then floated, the charge of the two switches pulled the top plate to -0.42 V, and the switch to SUM conducted for the 5 ns until phase 1 began. That added about 1.5 uV to every cycle that selected a new branch and read a down/up ratio of 0.970 at tt. With the latches a branch changes its state only while its top plate is held at VCM.
+
+.. list-table:: Switch gating of branch b (sel is the latched SEL_b, up the latched UPQ)
    :header-rows: 1
 
    * - gate
@@ -61,14 +86,12 @@ B0 to B3 and UP are captured by master-slave flops on the falling edge of PH2L, 
      - late phase 2 (up), late phase 1 (down)
      - on
 
-An unselected branch holds both its plates at VCM, so code 0 toggles no switch at all.
+An unselected branch holds both its plates at VCM, so code 0 toggles no switch.
 
 Benches
 -------
 
-Every bench instantiates ``integrator`` by name and drives it with ideal sources, 150 pF on OUT. The transient benches start from ``.ic`` on OUT and SUM and set the control's code flops to 0 and its reset flop to the released state, because with RST low and CLK static the flops could rest in either state. They carry ``.nodeset`` values for PB and NB, without which the first Newton steps drive the rppd model far enough to print warnings.
-
-In reset the operating point does not converge from a flat start. Newton reaches NaN in the control's inverters and the transient operating point then stops with a time step too small, with ngspice naming the control's node CLKN. The noise and ramp benches, which start in reset, therefore set a shunt of 1 pS from every node to ground (``rshunt=1e12``), and both then converge. The likely cause is the stack nodes of the control that float between two off devices, as with the control's own benches. In the ramp bench the shunt draws about 0.3 uV a cycle from SUM and the selected top plate (0.4 V over 1e12 Ohm), which tilts the ramp without bending it. ramp_step_uv reads 0.4 % high for it, and the deviation is taken from the fitted line. The other transient benches start with RST low and the control's flops held by ``.ic``, and converge without a shunt. The step and ramp benches set gmin to 1e-15, because one mismatch sample of step stopped at the operating point with every node at nan at the default gmin (see Run time). The range bench sets its options again after every ``reset``, because ngspice's ``reset`` parses the circuit again and returns every option to its default.
+Every integrator bench instantiates ``integrator`` by name, feeds it from ideal sources and loads OUT with the bus load. It includes build/netlist/params.spice, which ``luabias size`` writes from the design inputs (VCM, VREF, clock period and bus load), and benches/phases.inc, which drives P1, P2, P1E and P2E from pulse sources. Cycle i starts at 1 us plus i clock periods, when the early phase 2 of the cycle before begins to fall. The gap between the late phase that ends and the early phase that starts is 5 ns at 10 % of the supply, and the lead of each early phase over its late phase is 3 ns at half supply, the least that clockgen's rows allow and measured as clockgen_phases measures them. Every edge takes 2 ns. SEL0 to SEL3 and UPQ change 1 ns after the late phase 2 has reached 0 V, inside the gap, as clockgen changes them. The transient benches set their length with a ``.tran`` line from the parameters and start from ``.ic`` on OUT and SUM.
 
 .. list-table:: Integrator benches
    :header-rows: 1
@@ -78,29 +101,55 @@ In reset the operating point does not converge from a flat start. Newton reaches
      - method
    * - step
      - step_cu_uv, ratio_min, ratio_max, ratio_15, down_up_ratio, drift_uv, drift_pct
-     - from mid-scale, three cycles at code 0, one cycle at each code from 1 to 15, two cycles at code 1 down; OUT is sampled 0.2 us before the end of phase 1, against 1.65 V because ``meas`` keeps 7 digits; reltol = 1e-4, vntol = 1e-9, chgtol = 1e-17, gear
+     - from mid-scale, three cycles at code 0, one cycle at each code from 1 to 15, two cycles at code 1 down; OUT is sampled 0.2 us before the end of phase 1, against 1.65 V because ``meas`` keeps 7 digits
+   * - stop
+     - stop_error_steps, reversal_error_steps, error_steps
+     - OUT movement beyond the called-for packets after a downward stop (code 15 down, then code 0) and after a reversal at code 1, in code 1 steps of the same run
    * - noise
      - noise_uvrms, op_offset_mv
-     - RST high, CLK static; .noise at OUT over two sweeps that end exactly on 10 kHz and 31 kHz
+     - RSW high, phases static; .noise at OUT over two sweeps that end exactly on 10 kHz and 31 kHz
    * - supply
      - idd_running_ua, idd_reset_ua, idd_ua
-     - mean VDD current over 4 cycles at code 15 from mid-scale, then over 4 cycles in reset
+     - mean VDD current over cycles at code 15 from mid-scale, then in reset
    * - range
      - range_low_v, range_high_v, range_v
-     - .ic sets the level, 3 packets at code 8 give the local step, bisection to 10 mV at each end against 5 % of the mid-scale step
-   * - ramp
-     - deviation_steps
-     - 100 cycles at code 1 from reset, largest deviation from the least-squares line
+     - .ic sets the level, packets at code 8 give the local step, bisection to 10 mV at each end against 5 % of the mid-scale step
    * - settle
      - settle_100p_us, settle_150p_us, settle_300p_us
-     - a code 15 packet from mid-scale; the time from the start of phase 2 until OUT stays within 0.1 % of the whole cycle's packet around its value at the end of the phase
+     - a code 15 packet from mid-scale; the time from the start of phase 2 until OUT stays within 0.1 % of the whole cycle's packet
+   * - ramp
+     - ramp_step_uv, deviation_steps
+     - 100 cycles at code 1 from reset, largest deviation from the least-squares line
 
-tests/test_step_precision.py runs the step bench on an integrator built from ideal elements (tests/cases/ideal_integrator, ideal switches, a VCVS of gain 1e5): it reads 74.99 uV against Cu (VREF - VCM) / Cf = 75.00 uV, ratios within 1e-5 of 1 and no drift. An earlier version of the bench sampled OUT itself and read 74.00 uV and ratios of 1.0135, because ``meas`` keeps 7 digits. With reltol = 1e-3 the ideal integrator still reads 74.99 uV; the 17 % error of the feasibility deck needs transistor switches, so that test stays in as an expected failure.
+The step bench runs with reltol = 1e-4, vntol = 1e-9, chgtol = 1e-17, trtol = 20, gear and steps of at most 500 ns. Against trtol = 7 with steps of at most 50 ns, the cut deck of six and a half cycles read the code 1 to 3 steps within 0.04 % in 57 % of the time points. gmin is 1e-15, because one mismatch sample of the earlier bench stopped at the operating point with every node at nan at the default. tests/test_step_precision.py runs the same bench on an integrator built from ideal elements (tests/cases/ideal_integrator, ideal switches and a VCVS of gain 1e5), which must read Cu (VREF - VCM) / Cf within 0.5 %.
+
+Unequal phase edges
+~~~~~~~~~~~~~~~~~~~
+
+tests/test_phase_edges.py runs a short deck (tests/cases/phase_edges: one cycle at code 0, two at code 1 up, two at code 1 down, with the step bench's options) with equal 2 ns edges on P1E and P2E, and with 1 ns on one and 5 ns on the other, both ways. The Cu step and the down/up ratio must move by less than 0.2 %. The same test must fail on a copy of the integrator whose TC and TS come straight from their NAND and NOR gates.
+
+.. list-table:: Moves against equal 2 ns edges at tt (``pytest tests/test_phase_edges.py -s``)
+   :header-rows: 1
+
+   * - drivers
+     - P1E 1 ns, P2E 5 ns
+     - P1E 5 ns, P2E 1 ns
+   * - buffered, input chains and code latches (the design)
+     - step -0.087 %, down/up +0.178 %
+     - step +0.053 %, down/up -0.156 %
+   * - TC and TS straight from their gates
+     - within 0.2 %
+     - step -0.285 %, down/up +0.470 %
+   * - buffers on TC and TS only, no input chains (an earlier draft)
+     - step +0.269 %, down/up -0.574 %
+     - step -0.262 %, down/up +0.535 %
+
+In the earlier draft the top-plate path was two stages deeper than the driven-plate path, which took that much of the 3 ns lead, and the input inverters passed the input slope on. The margin of the design to the 0.2 % limit is small (0.178 %), which the test prints.
 
 Figures at schematic level
 --------------------------
 
-.. list-table:: Step bench (``luabias sim step --corners tt,ss_hot,ff_cold --build build/runs/step_corners``)
+.. list-table:: Step bench (``luabias sim step``, all three corners in one call)
    :header-rows: 1
 
    * - figure
@@ -110,142 +159,114 @@ Figures at schematic level
      - ff_cold
    * - step_cu_uv
      - at most 100
-     - 76.90
-     - 76.29
-     - 77.44
+     - 73.72
+     - 73.68
+     - 73.91
    * - ratio_min
      - at least 0.9
-     - 0.975
-     - 0.977
-     - 0.973
+     - 0.999
+     - 0.999
+     - 0.996
    * - ratio_max
      - at most 1.1
-     - 1.000
-     - 1.000
-     - 1.000
-   * - ratio_15
-     -
-     - 0.979
-     - 0.982
-     - 0.978
+     - 1.004
+     - 1.002
+     - 1.007
    * - down_up_ratio
      - 0.97 to 1.03 (the project's rows)
-     - 0.940
-     - 0.947
-     - 0.935
-   * - drift at code 0, uV a cycle
-     - under 1 % of the Cu step
-     - 0.009 (0.01 %)
-     - 0.90 (1.18 %)
-     - 0.017 (0.02 %)
+     - 1.014
+     - 1.009
+     - 1.018
+   * - drift_pct
+     - goal under 1
+     - 0.090
+     - 0.324
+     - 0.000
 
-The largest ratio is code 1's own, and every other code steps 2 to 3 % short of k times code 1. The up step is larger than the capacitor ratio (75.00 uV at tt) and the down step smaller, so about 2.3 uV a cycle at code 1 does not change sign with the direction. That is the residual charge of the top-plate switches and the offset, as described in the design review, and it leaves the locked ratio rows with 7 % margin but fails the project's down/up rows. At ss_hot OUT drifts by 0.90 uV a cycle at code 0, 1.18 % of the step, above the 1 % that the review's finding F2 asks of the bench. The bench takes this drift as the mean of the first three cycles after the start from .ic. In the cut deck of ``benchmarks/step_options.py --corner ss_hot`` the second cycle alone drifts by 0.23 uV, 0.30 % of the step, so the drift falls after the first cycle. That points to the start from .ic rather than leakage at 125 °C, which has not been shown by a longer run.
+``signoff sim signoff/integrator.toml step --schematic --corner tt --samples 0`` reads the same figures at tt to the last printed digit. The step is 1.7 % below the capacitor ratio (75.00 uV at tt), and the down step is larger than the up step by 1 to 2 %, so a charge of about -0.6 uV a cycle at code 1 does not change sign with the direction. The ratio rows hold with a margin of 9 %.
 
-.. list-table:: Step bench over mismatch at tt (``luabias sim step --corners tt --mc 1 --seed K --build build/runs/step_mc_K`` for K = 1 to 40; least, greatest, mean and sigma of the 39 results.json files)
+Over mismatch samples at tt (``signoff run signoff/integrator.toml``, seeds 1 to 40), the step bench stopped with a time step too small at the first inverter of the P1E input chain (node P1E_I1) in two of the first sixteen samples (seeds 4 and 10), late in the run, and the figures it printed for them (0) are not figures. In the samples that ran, the down/up ratio reached 1.038 (seed 6) and 1.032 (seed 3), above the project's 1.03, while the step stayed between 72.6 and 74.4 uV. These rows stand in signoff/pending with their figures.
+
+.. list-table:: Output range (``signoff run signoff/integrator.toml``, at VDD 3.3 V at every corner, as the row asks)
    :header-rows: 1
 
    * - figure
      - limit
-     - least
-     - greatest
-     - mean
-     - sigma
-   * - step_cu_uv
-     - at most 100
-     - 75.88
-     - 78.16
-     - 76.83
-     - 0.47
-   * - ratio_min
-     - at least 0.9
-     - 0.964
-     - 0.988
-     - 0.976
-     - 0.005
-   * - ratio_max
-     - at most 1.1
-     - 1.000
-     - 1.008
-     - 1.001
-     - 0.002
-   * - down_up_ratio
-     - 0.97 to 1.03 (the project's rows)
-     - 0.922
-     - 0.966
-     - 0.943
-     - 0.010
-   * - drift_pct
-     - under 1
-     - 0.02
-     - 0.88
-     - 0.20
-     - 0.16
+     - tt
+     - ss_hot
+     - ff_cold
+   * - range_low_v
+     -
+     - 0.013
+     - 0.026
+     - 0.013
+   * - range_high_v
+     -
+     - 3.287
+     - 3.287
+     - 3.294
+   * - range_v
+     - at least 2.5
+     - 3.274
+     - 3.261
+     - 3.281
+   * - local step at mid-scale, uV
+     -
+     - 588.8
+     - 591.1
+     - 591.9
 
-Of the 40 samples, 39 gave figures. Seed 26 stopped at the operating point after gmin and transient stepping, even with gmin = 1e-15, and printed no figures; it is a listed miss. Both ratio rows hold in every other sample with at least 6 % margin, and the down/up ratio misses the project's 0.97 in every sample.
+The bench's test of a level is the local step at code 8 within 5 % of the mid-scale one. OUT carries no DC load, so the output stage keeps enough gain for that test to within about 20 mV of either supply.
 
-The down step is shorter than the up step because a charge of the same sign reaches SUM in both directions whenever branch 0 switches. ``benchmarks/down_up_trace.py`` runs the step deck cut to five cycles (one at code 0, two at code 1 up, two at code 1 down) on copies of the integrator, each with one change.
-
-.. list-table:: Up and down steps at code 1, cut step deck at tt (``python benchmarks/down_up_trace.py --corner tt --variants bench,ideal_amplifier,fast_ts0_edges``, and ``--variants fast_tc0_edges,fast_ts0_tc0_edges``)
-   :header-rows: 1
-
-   * - variant
-     - up, uV
-     - down, uV
-     - down_up_ratio
-     - same-sign part, uV a cycle
-   * - as built
-     - 76.89
-     - 72.27
-     - 0.940
-     - 2.31
-   * - amplifier replaced by a gain of 1e5
-     - 77.00
-     - 72.13
-     - 0.937
-     - 2.43
-   * - TS0 gate edges about 30 times faster
-     - 50.42
-     - 102.62
-     - 2.035
-     - -26.10
-   * - TC0 gate edges about 30 times faster
-     - 101.98
-     - 47.46
-     - 0.465
-     - 27.26
-   * - both
-     - 75.55
-     - 77.59
-     - 1.027
-     - -1.02
-
-The ideal amplifier leaves the same-sign part where it is, so the amplifier is not its cause. Sharpening the edges of TS0 alone moves the same-sign part down by 28 uV a cycle, and sharpening those of TC0 alone moves it up by 25 uV, so the charge that each top-plate switch leaves on SUM depends strongly on its gate edge. With both sharpened the two nearly cancel. The edges are sharpened by a tanh source between the control and the switch, which exists only in the study. The control drives TC from NAND gates and TS from NOR gates, so the two edges differ and leave 2.3 uV a cycle. Matching the edges of the two drivers is the mend that these runs point to. It changes the control, so every integrator figure in this chapter will have to be simulated again.
-
-.. list-table:: Offset study at tt, with an ideal 3 mV source in series with the amplifier's non-inverting input (``luabias sim step --corners tt --netlists build/study/offset_plus3mv --build build/study/offset_plus3mv``, and minus3mv)
+.. list-table:: clockgen (``luabias sim clockgen_phases``, ``clockgen_capture`` and ``clockgen_idle``, one corner a call; 40 samples with ``--mc 40 --seed 11``)
    :header-rows: 1
 
    * - figure
-     - +3 mV
-     - -3 mV
-   * - step_cu_uv
-     - 77.88
-     - 75.95
-   * - ratio_min
-     - 0.975
-     - 0.975
-   * - ratio_max
-     - 1.000
-     - 1.000
-   * - down_up_ratio
-     - 0.915
-     - 0.964
-   * - drift_pct
-     - 0.45
-     - 0.24
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - 40 samples at tt
+   * - gap_ns
+     - at least 5
+     - 22.56
+     - 35.89
+     - 16.75
+     - at least 22.41
+   * - lead_ns
+     - at least 3
+     - 9.90
+     - 15.76
+     - 7.31
+     - at least 9.86
+   * - edge_ns
+     - at most 5
+     - 0.88
+     - 1.36
+     - 0.66
+     - at most 0.904
+   * - capture_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - code0_toggles
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - rst_idle
+     - 1
+     - 1
+     - 1
+     - 1
+     -
 
-With per-unit top-plate switches an offset of 3 mV either way moves the Cu step by 1 % to 1.3 % and leaves the ratios where they are, well inside 0.9 to 1.1. The study netlists are written by ``luabias size`` into build/study. The offset source is the only ideal element, and it exists only there.
+clockgen_phases loads each output with capacitors for the integrator's input gates at ff_cold and 20 fF of wiring, because an instance of the integrator took 2 to 3.5 times as long. Against that instance they read the gap and the edges up to 0.7 ns worse and the lead up to 0.5 ns better. The capture bench needs chgtol = 1e-18, because with the default of the other benches ngspice stopped some runs with every node at nan while the master latches were open; that setting was found by trial and is not understood.
 
-.. list-table:: Noise bench (``luabias sim noise --corners tt,ss_hot,ff_cold``)
+.. list-table:: Noise and supply (``signoff run signoff/integrator.toml``)
    :header-rows: 1
 
    * - figure
@@ -263,127 +284,27 @@ With per-unit top-plate switches an offset of 3 mV either way moves the Cu step 
      - 0.15
      - 0.22
      - 0.15
-
-.. list-table:: Supply bench (``luabias sim supply --corners tt``, and likewise at ss_hot and ff_cold)
-   :header-rows: 1
-
-   * - figure
-     - limit
-     - tt
-     - ss_hot
-     - ff_cold
-   * - VDD current at code 15 from mid-scale, uA
+   * - idd_running_ua, code 15 from mid-scale
      -
-     - 31.97
-     - 32.47
-     - 34.54
-   * - VDD current in reset, uA
+     - 31.87
+     - 32.38
+     - 38.63
+   * - idd_reset_ua
      -
-     - 28.50
-     - 30.01
-     - 29.36
+     - 28.29
+     - 29.83
+     - 0 (see below)
    * - idd_ua, the larger
      - at most 100
-     - 31.97
-     - 32.47
-     - 34.54
+     - 31.87
+     - 32.38
+     - 38.63
 
-``signoff sim signoff/integrator.toml noise --schematic`` reads the same noise figures as ``luabias sim`` to the last printed digit, and signoff/integrator.toml runs the noise and supply benches on the schematic.
+At ff_cold the supply bench printed a reset current of -0 uA, which cannot be right for an amplifier that draws about 28 uA at the other corners; the bench's reset window at ff_cold has not been traced, and the row reads the running current, which is the larger at the other corners too.
 
-.. list-table:: Settling bench (``luabias sim settle --corners tt``, and likewise at ss_hot and ff_cold)
-   :header-rows: 1
+The settle and stop benches run in the same sign-off, with the project rows settle_100p, settle_150p and settle_300p (at most 8 us, half the period) and stop_error (at most 0.5 steps). Their figures after the partition were not collected in this chapter; signoff/pending carries the rows.
 
-   * - figure
-     - limit
-     - tt
-     - ss_hot
-     - ff_cold
-   * - settle_100p_us
-     - within phase 2, 8 us
-     - 3.88
-     - 3.30
-     - 3.17
-   * - settle_150p_us
-     - within phase 2, 8 us
-     - 3.57
-     - 3.11
-     - 2.95
-   * - settle_300p_us
-     - within phase 2, 8 us
-     - 3.37
-     - 2.63
-     - 2.49
-   * - packet at 150 pF, uV
-     -
-     - 1126.97
-     - 1120.69
-     - 1131.19
-
-When phase 1 opens, the top-plate switches to SUM turn off and leave part of their channel charge on SUM. In a run with OUT written out (deck not kept), OUT rose by about 1.5 mV during phase 1 at code 15 and fell back when phase 2 closed the switches again, before it settled at the packet. The first version of the bench took its band from the change of OUT within phase 2 alone, which came out -0.38 mV at tt where the packet is +1.13 mV, so its times were not valid. The band is now 0.1 % of the whole cycle's packet, about 1.1 uV, around OUT at the end of phase 2. Every time is below half of the 8 us phase, and as for the amplifier alone the time shrinks slightly with the load.
-
-.. list-table:: Range bench (``luabias sim range --corners tt --build build/runs/range_tt``, and likewise at ss_hot and ff_cold)
-   :header-rows: 1
-
-   * - figure
-     - limit
-     - tt
-     - ss_hot (3.0 V)
-     - ff_cold
-   * - range_low_v
-     -
-     - 0.019
-     - 0.026
-     - 0.013
-   * - range_high_v
-     -
-     - 3.287
-     - 2.991
-     - 3.294
-   * - range_v
-     - at least 2.5 on 3.3 V
-     - 3.268
-     - 2.965
-     - 3.281
-   * - local step at mid-scale, uV
-     -
-     - 599.7
-     - 596.0
-     - 602.3
-
-The bench's test of a level is the local step at code 8 within 5 % of the mid-scale one, and OUT carries no DC load, so the output stage keeps enough gain for that test to within about 20 mV of either supply. The row asks for 3.3 V; ss_hot was run on its own 3.0 V supply and still passes. Each run took about 3 hours of one loaded core (10411 s at tt), and the ff_cold run took 7347 s.
-
-The ramp bench (``luabias sim ramp --build build/runs/ramp``, all three corners in one call) gave ramp_step_uv = 78.66 and deviation_steps = 0.0022 at tt, read from its run log, because the call wrote no results.json. At ff_cold it stopped at 497 us with a time step too small, with ngspice naming the control's node CLKN. At ss_hot the run was killed by the kernel for lack of memory at about 5 GB, because the deck keeps every node of 1625 us. The ramp row is a stretch row, and ss_hot and ff_cold have no figure.
-
-.. list-table:: Control alone (``luabias sim clockgen_phases --corners tt,ss_hot,ff_cold``)
-   :header-rows: 1
-
-   * - figure
-     - limit
-     - tt
-     - ss_hot
-     - ff_cold
-   * - least gap between the phases, ns
-     - at least 5
-     - 21.7
-     - 34.5
-     - 16.1
-   * - least lead of an early phase's fall, ns
-     - at least 3
-     - 11.5
-     - 17.8
-     - 8.7
-   * - output transitions during cycles at code 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - all outputs idle with RST high at the operating point
-     - 1
-     - 1
-     - 1
-     - 1
-
-The control's benches need ``method=gear maxord=1``, a shunt of 1e10 Ohm on every node and an operating point reached by a supply ramp (``optran``). With the kit's sg13_hv models at 3.0 to 3.3 V a chain of inverters with 1 ns edges otherwise stops with a time step too small. The flops load when the late phase 2 falls, 10 ns (ff_cold) to 20 ns (ss_hot) after CLK rises, so B and UP must hold still from the rising edge of CLK to about 50 ns after it.
+The offset study (build/study, an ideal source of plus and minus 3 mV in series with the amplifier's input) is written by ``luabias size`` as before and was not run again after the partition.
 
 .. list-table:: Predictions of ``luabias size`` (luabias/predict.py) against the benches at tt
    :header-rows: 1
@@ -393,52 +314,16 @@ The control's benches need ``method=gear maxord=1``, a shunt of 1e10 Ohm on ever
      - simulated
    * - step_cu_uv
      - 74.99
-     - 76.90 (+2.5 %)
+     - 73.72 (-1.7 %)
    * - noise_uvrms
      - 14.04
      - 14.65 (-4.2 %)
 
-The step prediction is the capacitor ratio with the typical loop gain. It leaves out the residual charge of the switches, which is most of the difference. tests/test_predict.py holds both predictions within 25 % against the ideal integrator's step and the amplifier's noise bench, and prints a miss rather than failing.
+The step prediction is the capacitor ratio with the typical loop gain and leaves out the residual charge of the switches. tests/test_predict.py holds both predictions within 25 % against the ideal integrator's step and the amplifier's noise bench.
 
 Run time
 --------
 
-The step bench takes about 14 minutes of one core at tt on the schematic (841 s on an otherwise quiet machine), against a budget of 90 s on the extracted netlist. ``benchmarks/step_options.py`` runs the step deck cut to three and a half cycles (two at code 0, one at code 1) with ngspice's ``rusage`` under several sets of options. Its run times were taken on a machine loaded with about 20 other ngspice runs, so only the time points compare. The last variant ran in a second call with ``--variants short_delay_chains``.
+``benchmarks/step_runtime.py`` runs the step bench at tt with ngspice's ``rusage``, partitioned and with the control inside as it stood before the partition (revision b37b026, rendered from the present sizes). On a loaded machine, with the first partitioned draft (buffers on TC and TS only), the control inside took 69553 accepted time points and 1250 s, and the partitioned bench 22774 points and 222 s. The design as it stands has 239 transistors in the integrator against 131 in that draft, because of the buffers on every driver, the input chains and the code latches. A cut deck of six and a half cycles took 112 s and 8142 points with it against 49 s and 5804 points before, so the whole bench takes about 350 s of one core at tt, above the target of 200 s. trtol = 40 would take 23 % less at a cost of 0.07 % on the ratios, and was not taken. A driver of one gate and one inverter (201 transistors) took 85 s for the cut deck but read a down/up ratio of 1.054 and moved 0.43 % with unequal edges, so it was dropped.
 
-.. list-table:: Step deck cut to three and a half cycles at tt (``python benchmarks/step_options.py``)
-   :header-rows: 1
-
-   * - variant
-     - accepted time points
-     - code 1 step, uV
-     - code 0 drift, uV a cycle
-   * - the bench's options (reltol = 1e-4, vntol = 1e-9, chgtol = 1e-17, gear, steps of at most 50 ns)
-     - 10885
-     - 76.882
-     - 0.0049
-   * - the same with steps of at most 200 ns
-     - 10034
-     - 76.857
-     - 0.0009
-   * - chgtol at its default of 1e-14
-     - 4057
-     - 76.587
-     - -0.0029
-   * - chgtol at its default and trtol = 70
-     - 2192
-     - 95.137
-     - 0.4237
-   * - the bench's options, with the control's slow inverters at the rated lengths (which breaks the phase gap)
-     - 7617
-     - 76.786
-     - -0.0064
-   * - the bench's options with gmin = 1e-15, as the bench now runs (``--variants bench,gmin_1e-15``)
-     - 10886
-     - 76.863
-     - 0.0051
-
-The step bench used to run with ngspice's default gmin of 1e-12. One mismatch sample (seed 1, its third draw) stopped at the operating point with every node at nan after gmin and source stepping, and the same deck with gmin = 1e-15 converged, as it did with rshunt = 1e12. The bench now sets gmin = 1e-15, which reads the step 0.02 uV lower at tt and leaves it at 76.172 uV, with a drift of 0.229 uV a cycle, at ss_hot (the same variants with ``--corner ss_hot``). Every step figure in this chapter was taken with it.
-
-A looser truncation error (trtol = 70) resolves the switch edges too coarsely and reads the step 24 % high, which is probably the error that the plan's feasibility table found at reltol = 1e-3. chgtol at its default takes 2.7 times fewer points and reads the step 0.4 % lower. In three runs of the whole 20-cycle bench with chgtol at its default, whose decks were not kept, two stopped with a time step too small, with ngspice naming the control's node CLKN, one with steps of at most 200 ns and one with rshunt = 1e12 added as well, so the bench keeps its options. A profile of a two-cycle run with ngspice's ``rusage`` (deck not kept) gave 26162 Newton iterations for 5936 accepted points, with 87 of 105 s spent loading the devices. Most points fall within about 55 ns of each clock edge, where the control's nodes and the switches move one after another. At that cost per iteration, 20 cycles would fit in 90 s only with about 250 points a cycle, fewer than the 320 that the 50 ns step limit alone gives, so the budget cannot be met with the control at transistor level. The control's twenty slow inverters account for 30 % of the points, so a shorter delay line would not close the gap either.
-
-The step, range, ramp and settle benches are therefore kept in signoff/integrator_long.toml, which includes signoff/integrator.toml and adds them. CI runs signoff/integrator.toml alone, because the 40 samples of step would take about 10 hours of one core. The rows of these benches stay in signoff/pending with the figures of ``luabias sim`` in this chapter. ``signoff sim signoff/integrator_long.toml step --schematic --corner tt --samples 0`` reads the same step figures as ``luabias sim`` at tt to the last printed digit (76.9031 uV, ratio_min 0.97515, down_up_ratio 0.93994). The noise and supply benches run in signoff/integrator.toml on the schematic.
+The ramp bench of 100 cycles takes over 40 minutes of one core a corner and runs in ``signoff run signoff/integrator_long.toml``, which includes signoff/integrator.toml. The ramp row is a stretch row.
