@@ -302,7 +302,7 @@ clockgen_phases loads each output with capacitors for the integrator's input gat
 
 At ff_cold the supply bench printed a reset current of -0 uA, which cannot be right for an amplifier that draws about 28 uA at the other corners; the bench's reset window at ff_cold has not been traced, and the row reads the running current, which is the larger at the other corners too.
 
-The settle and stop benches run in the same sign-off, with the project rows settle_100p, settle_150p and settle_300p (at most 8 us, half the period) and stop_error (at most 0.5 steps). Their figures after the partition were not collected in this chapter; signoff/pending carries the rows.
+The settle and stop benches run in the same sign-off, with the project rows settle_100p, settle_150p and settle_300p (at most 8 us, half the period) and stop_error (at most 0.5 steps). The stop bench read error_steps of 0.0004 at tt, 0.0040 at ss_hot and 0.0071 at ff_cold, with every packet of the downward stop and the reversal where it belongs. The settle bench read 3.54 us (100 pF) and 3.26 us (150 pF) at tt and 4.23, 3.87 and 3.92 us at ss_hot (100, 150 and 300 pF). At ff_cold its run stopped after the first load with a time step too small at node P1E_I1, the first inverter of the P1E input chain, as three of the step bench's mismatch samples did. That node sees the bench's 2 ns source edge directly, and the cause is not found. The capture bench of clockgen runs only with chgtol = 1e-18, which was not tried on these benches. The rows stand in signoff/pending.
 
 The offset study (build/study, an ideal source of plus and minus 3 mV in series with the amplifier's input) is written by ``luabias size`` as before and was not run again after the partition.
 
