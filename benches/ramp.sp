@@ -28,8 +28,8 @@ vsel0 sel0 0 pwl(0 0 {code_at} 0 {code_at+phase_edge} {vdd})
 .nodeset v(out)={vcm_level} v(xdut.sum)={vcm_level} v(xdut.pb)=2.2 v(xdut.nb)=0.9
 
 .control
-* chgtol stays at its default, which takes 2.8 times fewer points than at 1e-17, reads the step 0.2 % lower and
-* leaves the deviation well under a hundredth of a step
+* chgtol at its default runs 3 times faster than at 1e-17 and reads the step 0.3 % higher, with a numerical
+* bow of 0.03 step in the deviation, where 1e-17 reads 0.0005 step
 option reltol=1e-4 vntol=1e-9 method=gear gmin=1e-15
 run
 let period = v(period)[0]
