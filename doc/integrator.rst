@@ -326,4 +326,4 @@ Run time
 
 ``benchmarks/step_runtime.py`` runs the step bench at tt with ngspice's ``rusage``, partitioned and with the control inside as it stood before the partition (revision b37b026, rendered from the present sizes). On a loaded machine, with the first partitioned draft (buffers on TC and TS only), the control inside took 69553 accepted time points and 1250 s, and the partitioned bench 22774 points and 222 s. The design as it stands has 239 transistors in the integrator against 131 in that draft, because of the buffers on every driver, the input chains and the code latches. A cut deck of six and a half cycles took 112 s and 8142 points with it against 49 s and 5804 points before, so the whole bench takes about 350 s of one core at tt, above the target of 200 s. trtol = 40 would take 23 % less at a cost of 0.07 % on the ratios, and was not taken. A driver of one gate and one inverter (201 transistors) took 85 s for the cut deck but read a down/up ratio of 1.054 and moved 0.43 % with unequal edges, so it was dropped.
 
-The ramp bench of 100 cycles takes over 40 minutes of one core a corner and runs in ``signoff run signoff/integrator_long.toml``, which includes signoff/integrator.toml. The ramp row is a stretch row.
+The range bench took 828 s of one core at tt for its 17 transients, against about 10400 s with the control inside. The ramp bench of 100 cycles took 1120 s at tt and 1460 s at ff_cold (``luabias sim ramp``, one corner a call), and read ramp_step_uv 73.90 and deviation_steps 0.029 at tt and 73.77 and 0.0077 at ff_cold, against the stretch row's 5 steps. It runs in ``signoff run signoff/integrator_long.toml``, which includes signoff/integrator.toml, to hold the CI run within its time.
