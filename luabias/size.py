@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import os
 import tempfile
 from pathlib import Path
@@ -442,6 +443,15 @@ def bench_parameters(sizes, generator):
         *(f".param {name}={value}" for name, value in values.items()),
     ]
     return "\n".join(lines) + "\n"
+
+
+def read_bench_parameters(path):
+    """The .param values of a parameter file that bench_parameters wrote, as numbers."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise LuabiasError(f"no {path}; run luabias size first") from None
+    return {name.lower(): kits.number(value) for name, value in re.findall(r"^\.param\s+(\w+)=(\S+)", text, re.M)}
 
 
 def write_text(text, path):

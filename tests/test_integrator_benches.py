@@ -7,6 +7,7 @@ import pytest
 
 from luabias import kit, sim
 from luabias.errors import LuabiasError
+from luabias.size import read_bench_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -15,16 +16,8 @@ LIMITS = ROOT / "signoff" / "integrator.limits.toml"
 PARAMETERS = ROOT / "build" / "netlist" / "params.spice"
 
 
-def bench_parameters():
-    try:
-        text = PARAMETERS.read_text()
-    except FileNotFoundError:
-        pytest.fail(f"no {PARAMETERS}; run luabias size first")
-    return {name.lower(): kit.number(value) for name, value in re.findall(r"^\.param\s+(\w+)=(\S+)", text, re.M)}
-
-
 # VREF - VCM, the clock period and the mid-scale level in the benches
-BENCH = bench_parameters()
+BENCH = read_bench_parameters(PARAMETERS)
 VSTEP = BENCH["vref_level"] - BENCH["vcm_level"]
 PERIOD_US = BENCH["clock_period"] * 1e6
 MID = 1.65

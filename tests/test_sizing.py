@@ -330,3 +330,12 @@ def test_rewrite_refuses_bad_sizes(tmp_path, text, message):
     with pytest.raises(LuabiasError, match=message):
         size_module.rewrite(tmp_path)
     assert not (tmp_path / "netlist").exists()
+
+
+def test_bench_parameters_read_back(tmp_path):
+    path = tmp_path / "params.spice"
+    path.write_text(size_module.bench_parameters({"bench": {"vcm_v": 0.3, "vref_v": 0.55, "period_us": 20.0, "load_pf": 100.0}}, "test"))
+    given = size_module.read_bench_parameters(path)
+    assert given == pytest.approx({"vcm_level": 0.3, "vref_level": 0.55, "clock_period": 20e-6, "bus_load": 100e-12})
+    with pytest.raises(LuabiasError, match="no .*nothere.spice; run luabias size first"):
+        size_module.read_bench_parameters(tmp_path / "nothere.spice")

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from luabias import kit, sim
+from luabias.size import read_bench_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -15,11 +16,7 @@ PARAMETERS = ROOT / "build" / "netlist" / "params.spice"
 
 def vstep():
     """VREF - VCM in the step bench, from the parameters that luabias size writes."""
-    try:
-        text = PARAMETERS.read_text()
-    except FileNotFoundError:
-        pytest.fail(f"no {PARAMETERS}; run luabias size first")
-    given = {name.lower(): kit.number(value) for name, value in re.findall(r"^\.param\s+(\w+)=(\S+)", text, re.M)}
+    given = read_bench_parameters(PARAMETERS)
     return given["vref_level"] - given["vcm_level"]
 
 # the bench's own target for an ideal integrator
