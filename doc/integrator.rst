@@ -288,19 +288,19 @@ clockgen_phases loads each output with capacitors for the integrator's input gat
      -
      - 31.87
      - 32.38
-     - 38.63
+     - none (see below)
    * - idd_reset_ua
      -
      - 28.29
      - 29.83
-     - 0 (see below)
+     - none
    * - idd_ua, the larger
      - at most 100
      - 31.87
      - 32.38
-     - 38.63
+     - none
 
-At ff_cold the supply bench printed a reset current of -0 uA, which cannot be right for an amplifier that draws about 28 uA at the other corners; the bench's reset window at ff_cold has not been traced, and the row reads the running current, which is the larger at the other corners too.
+At ff_cold the supply run stopped at 17.0006 us with a time step too small at node P1E_I1, as the ff_cold settle run did at the same moment (the rise of P1E in cycle 1), so the currents it printed (38.63 uA over 0.6 ns, and 0) are not figures.
 
 The settle and stop benches run in the same sign-off, with the project rows settle_100p, settle_150p and settle_300p (at most 8 us, half the period) and stop_error (at most 0.5 steps). The stop bench read error_steps of 0.0004 at tt, 0.0040 at ss_hot and 0.0071 at ff_cold, with every packet of the downward stop and the reversal where it belongs. The settle bench read 3.54 us (100 pF) and 3.26 us (150 pF) at tt and 4.23, 3.87 and 3.92 us at ss_hot (100, 150 and 300 pF). At ff_cold its run stopped after the first load with a time step too small at node P1E_I1, the first inverter of the P1E input chain, as three of the step bench's mismatch samples did. That node sees the bench's 2 ns source edge directly, and the cause is not found. The capture bench of clockgen runs only with chgtol = 1e-18, which was not tried on these benches. The rows stand in signoff/pending.
 
