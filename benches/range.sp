@@ -1,4 +1,4 @@
-* integrator output range: levels set by .ic, local step of 3 cycles at code 8, bisection to 10 mV at each end
+* integrator output range: levels set by .ic, local step of one packet at code 8, bisection to 10 mV at each end
 .include ../build/netlist/params.spice
 .include phases.inc
 .param level={vdd/2}
@@ -18,7 +18,7 @@ cl out 0 {bus_load}
 vperiod period 0 {clock_period}
 vfirst start 0 {first}
 
-.tran 10n {first + 4.5*clock_period} 0 100n
+.tran 10n {first + 2.5*clock_period} 0 100n
 .save v(out) v(vdd) v(period) v(start)
 .ic v(out)={level} v(xdut.sum)={vcm_level}
 
@@ -29,19 +29,20 @@ vfirst start 0 {first}
 * kept before any analysis, so that destroy leaves it: reference step, low, high, bottom end, top end, supply
 let state = vector(6)
 
-* local step at mid-scale: OUT before phase 2 of cycles 1 and 4, three packets apart
+* local step at mid-scale: OUT before phase 2 of cycles 1 and 2, one packet apart
 * chgtol stays at its default, which reads every local step 0.4 % high, runs 3 times faster than at 1e-17 and
-* finds the same ends
-option reltol=1e-4 vntol=1e-9 method=gear
+* finds the same ends; one packet a level in place of three, with vntol = 1e-6 and trtol = 40, read the same
+* range at tt (3.274 V, both ends 6 to 7 mV higher) in a third of the time
+option reltol=1e-4 vntol=1e-6 trtol=40 method=gear
 run
 let state[5] = v(vdd)[0]
 * taken against the level, because meas keeps 7 digits
 let relative = v(out) - v(out)[0]
 let first_at = v(start)[0] + 1.5 * v(period)[0] - 0.2e-6
-let last_at = v(start)[0] + 4.5 * v(period)[0] - 0.2e-6
+let last_at = v(start)[0] + 2.5 * v(period)[0] - 0.2e-6
 meas tran first find relative at = $&first_at
 meas tran last find relative at = $&last_at
-let state[0] = (last - first) / 3
+let state[0] = last - first
 destroy all
 
 * bottom end: fails at 0, passes at mid-scale
@@ -52,14 +53,14 @@ while state[2] - state[1] > 0.01
   alterparam level = $&probe
   * reset parses the circuit again and drops the options, so they follow every reset
   reset
-  option reltol=1e-4 vntol=1e-9 method=gear
+  option reltol=1e-4 vntol=1e-6 trtol=40 method=gear
   run
   let relative = v(out) - v(out)[0]
   let first_at = v(start)[0] + 1.5 * v(period)[0] - 0.2e-6
-  let last_at = v(start)[0] + 4.5 * v(period)[0] - 0.2e-6
+  let last_at = v(start)[0] + 2.5 * v(period)[0] - 0.2e-6
   meas tran first find relative at = $&first_at
   meas tran last find relative at = $&last_at
-  let local = (last - first) / 3
+  let local = last - first
   if abs(local / state[0] - 1) <= 0.05
     let state[2] = probe
   else
@@ -76,14 +77,14 @@ while state[2] - state[1] > 0.01
   let probe = (state[1] + state[2]) / 2
   alterparam level = $&probe
   reset
-  option reltol=1e-4 vntol=1e-9 method=gear
+  option reltol=1e-4 vntol=1e-6 trtol=40 method=gear
   run
   let relative = v(out) - v(out)[0]
   let first_at = v(start)[0] + 1.5 * v(period)[0] - 0.2e-6
-  let last_at = v(start)[0] + 4.5 * v(period)[0] - 0.2e-6
+  let last_at = v(start)[0] + 2.5 * v(period)[0] - 0.2e-6
   meas tran first find relative at = $&first_at
   meas tran last find relative at = $&last_at
-  let local = (last - first) / 3
+  let local = last - first
   if abs(local / state[0] - 1) <= 0.05
     let state[1] = probe
   else

@@ -91,7 +91,7 @@ An unselected branch holds both its plates at VCM, so code 0 toggles no switch.
 Benches
 -------
 
-Every integrator bench instantiates ``integrator`` by name, feeds it from ideal sources and loads OUT with the bus load. It includes build/netlist/params.spice, which ``luabias size`` writes from the design inputs (VCM, VREF, clock period and bus load), and benches/phases.inc, which drives P1, P2, P1E and P2E from pulse sources. Cycle i starts at 1 us plus i clock periods, when the early phase 2 of the cycle before begins to fall. The gap between the late phase that ends and the early phase that starts is 5 ns at 10 % of the supply, and the lead of each early phase over its late phase is 3 ns at half supply, the least that clockgen's rows allow and measured as clockgen_phases measures them. Every edge takes 2 ns. SEL0 to SEL3 and UPQ change 1 ns after the late phase 2 has reached 0 V, inside the gap, as clockgen changes them. The transient benches set their length with a ``.tran`` line from the parameters and start from ``.ic`` on OUT and SUM.
+Every integrator bench instantiates ``integrator`` by name, feeds it from ideal sources and loads OUT with the bus load. It includes build/netlist/params.spice, which ``luabias size`` writes from the design inputs (VCM, VREF, clock period and bus load), and benches/phases.inc, which drives P1, P2, P1E and P2E from pulse sources, each through 200 Ohm (well under the 3.5 to 4.6 kOhm of clockgen's output inverters at tt). With the sources straight on the pins, five runs of the sign-off stopped with a time step too small at node P1E_I1, the first inverter of the P1E input chain: step samples 4, 10 and 26 and the supply and settle runs at ff_cold. All five finished with the resistors, at the options the benches had then (trtol = 20 and vntol = 1e-9 for step). Cycle i starts at 1 us plus i clock periods, when the early phase 2 of the cycle before begins to fall. The gap between the late phase that ends and the early phase that starts is 5 ns at 10 % of the supply, and the lead of each early phase over its late phase is 3 ns at half supply, the least that clockgen's rows allow and measured as clockgen_phases measures them. Every edge takes 2 ns. SEL0 to SEL3 and UPQ change 1 ns after the late phase 2 has reached 0 V, inside the gap, as clockgen changes them. The transient benches set their length with a ``.tran`` line from the parameters and start from ``.ic`` on OUT and SUM.
 
 .. list-table:: Integrator benches
    :header-rows: 1
@@ -101,7 +101,7 @@ Every integrator bench instantiates ``integrator`` by name, feeds it from ideal 
      - method
    * - step
      - step_cu_uv, ratio_min, ratio_max, ratio_15, down_up_ratio, drift_uv, drift_pct
-     - from mid-scale, three cycles at code 0, one cycle at each code from 1 to 15, two cycles at code 1 down; OUT is sampled 0.2 us before the end of phase 1, against 1.65 V because ``meas`` keeps 7 digits
+     - from mid-scale, two cycles at code 0, one cycle at each code from 1 to 15, one cycle at code 1 down; OUT is sampled 0.2 us before the end of phase 1, against 1.65 V because ``meas`` keeps 7 digits
    * - stop
      - stop_error_steps, reversal_error_steps, error_steps
      - OUT movement beyond the called-for packets after a downward stop (code 15 down, then code 0) and after a reversal at code 1, in code 1 steps of the same run
@@ -113,7 +113,7 @@ Every integrator bench instantiates ``integrator`` by name, feeds it from ideal 
      - mean VDD current over cycles at code 15 from mid-scale, then in reset
    * - range
      - range_low_v, range_high_v, range_v
-     - .ic sets the level, packets at code 8 give the local step, bisection to 10 mV at each end against 5 % of the mid-scale step
+     - .ic sets the level, one packet at code 8 in the third cycle gives the local step, bisection to 10 mV at each end against 5 % of the mid-scale step
    * - settle
      - settle_100p_us, settle_150p_us, settle_300p_us
      - a code 15 packet from mid-scale; the time from the start of phase 2 until OUT stays within 0.1 % of the whole cycle's packet
@@ -121,7 +121,7 @@ Every integrator bench instantiates ``integrator`` by name, feeds it from ideal 
      - ramp_step_uv, deviation_steps
      - 100 cycles at code 1 from reset, largest deviation from the least-squares line
 
-The step bench runs with reltol = 1e-4, vntol = 1e-9, chgtol = 1e-17, trtol = 20, gear and steps of at most 500 ns. Against trtol = 7 with steps of at most 50 ns, the cut deck of six and a half cycles read the code 1 to 3 steps within 0.04 % in 57 % of the time points. gmin is 1e-15, because one mismatch sample of the earlier bench stopped at the operating point with every node at nan at the default. tests/test_step_precision.py runs the same bench on an integrator built from ideal elements (tests/cases/ideal_integrator, ideal switches and a VCVS of gain 1e5), which must read Cu (VREF - VCM) / Cf within 0.5 %.
+The step bench runs with reltol = 1e-4, vntol = 1e-6, chgtol = 1e-17, trtol = 40, gear and steps of at most 500 ns. gmin is 1e-15, because one mismatch sample of an earlier bench stopped at the operating point with every node at nan at the default. How these options were chosen, against tighter ones, is under Run time. tests/test_step_precision.py runs the same bench on an integrator built from ideal elements (tests/cases/ideal_integrator, ideal switches and a VCVS of gain 1e5), which must read Cu (VREF - VCM) / Cf within 0.5 %.
 
 Unequal phase edges
 ~~~~~~~~~~~~~~~~~~~
