@@ -135,16 +135,16 @@ tests/test_phase_edges.py runs a short deck (tests/cases/phase_edges: one cycle 
      - P1E 1 ns, P2E 5 ns
      - P1E 5 ns, P2E 1 ns
    * - buffered, input chains and code latches (the design)
-     - step -0.087 %, down/up +0.178 %
-     - step +0.053 %, down/up -0.156 %
+     - step -0.039 %, down/up -0.008 %
+     - step -0.009 %, down/up -0.018 %
    * - TC and TS straight from their gates
      - within 0.2 %
-     - step -0.285 %, down/up +0.470 %
+     - step +0.412 %, down/up -0.537 %
    * - buffers on TC and TS only, no input chains (an earlier draft)
      - step +0.269 %, down/up -0.574 %
      - step -0.262 %, down/up +0.535 %
 
-In the earlier draft the top-plate path was two stages deeper than the driven-plate path, which took that much of the 3 ns lead, and the input inverters passed the input slope on. The margin of the design to the 0.2 % limit is small (0.178 %), which the test prints.
+In the earlier draft the top-plate path was two stages deeper than the driven-plate path, which took that much of the 3 ns lead, and the input inverters passed the input slope on. The design's largest move was 0.178 % before the phase sources got their 200 Ohm and the bench its present options (trtol = 40, vntol = 1e-6), and is 0.039 % with both; the two changes were not run apart. The table's rows for the design and for TC and TS straight from their gates are from that run (revision 4a39a5f); the earlier draft's row is from before both changes.
 
 Figures at schematic level
 --------------------------
@@ -324,6 +324,44 @@ The step prediction is the capacitor ratio with the typical loop gain and leaves
 Run time
 --------
 
-``benchmarks/step_runtime.py`` runs the step bench at tt with ngspice's ``rusage``, partitioned and with the control inside as it stood before the partition (revision b37b026, rendered from the present sizes). On a loaded machine, with the first partitioned draft (buffers on TC and TS only), the control inside took 69553 accepted time points and 1250 s, and the partitioned bench 22774 points and 222 s. The design as it stands has 239 transistors in the integrator against 131 in that draft, because of the buffers on every driver, the input chains and the code latches. A cut deck of six and a half cycles took 112 s and 8142 points with it against 49 s and 5804 points before, so the whole bench takes about 350 s of one core at tt, above the target of 200 s. trtol = 40 would take 23 % less at a cost of 0.07 % on the ratios, and was not taken. A driver of one gate and one inverter (201 transistors) took 85 s for the cut deck but read a down/up ratio of 1.054 and moved 0.43 % with unequal edges, so it was dropped.
+``benchmarks/step_runtime.py`` runs the step bench at tt with ngspice's ``rusage``, partitioned and with the control inside as it stood before the partition (revision b37b026, its 20-cycle bench and options, rendered from the present sizes). Run at revision 4a39a5f on a machine loaded by a CI run and two other transients, it printed:
 
-The range bench took 828 s of one core at tt for its 17 transients, against about 10400 s with the control inside. The ramp bench of 100 cycles took 1120 s at tt and 1460 s at ff_cold (``luabias sim ramp``, one corner a call), and read ramp_step_uv 73.90 and deviation_steps 0.029 at tt and 73.77 and 0.0077 at ff_cold, against the stretch row's 5 steps. It runs in ``signoff run signoff/integrator_long.toml``, which includes signoff/integrator.toml, to hold the CI run within its time.
+.. list-table:: Step bench at tt (``python3 benchmarks/step_runtime.py``, revision 4a39a5f, loaded machine)
+   :header-rows: 1
+
+   * - bench
+     - CPU seconds
+     - accepted time points
+     - step_cu_uv
+     - down_up_ratio
+     - ratio_min
+     - ratio_max
+   * - partitioned (the design)
+     - 330.2
+     - 22445
+     - 73.716
+     - 1.0142
+     - 0.99906
+     - 1.0058
+   * - control inside
+     - 2071.2
+     - 69553
+     - 76.903
+     - 0.93994
+     - 0.97515
+     - 1
+
+The partitioned bench takes a third of the time points. Its CPU time on an idle machine was not measured. The cut deck of six and a half cycles took 112 s for 8142 time points in an earlier measurement at trtol = 20, 13.7 ms a point, which gives about 300 s for the bench, above the target of 200 s. Before this revision the bench took 31818 time points (about 350 s of one core). Three changes brought it to 22445:
+
+* trtol = 40 and vntol = 1e-6 in place of 20 and 1e-9: 24 % fewer time points. On the whole bench at tt (20 cycles, as it then was) it read the step, the ratios and the down/up ratio within 0.15 % of the tighter options (73.715 against 73.719 uV, ratio_max 1.0059 against 1.0044, down/up 1.0143 against 1.0135).
+* two cycles at code 0 in place of three and one cycle stepping down in place of two: 18.5 cycles in place of 20.5.
+
+Attempts that were measured and not taken, on the cut deck at tt against trtol = 20 and vntol = 1e-9 (73.719 uV, code 2 and 3 ratios 1.0036 and 1.0022):
+
+* trap at trtol = 40: half the time points, and the cut deck read the step within 0.01 % and the code 2 and 3 ratios within 0.16 %. The whole bench at tt read ratio_max 1.0135 in place of 1.0044, and over samples 4, 6, 10 and 26 the down/up ratio moved up to 0.9 %. With the 200 Ohm source resistors it read the Cu step 0.46 % low and the code 11 step 1.2 % high.
+* gear at trtol = 60 and 80: 14 % and 25 % fewer points than trtol = 40, with the step and the code 2 and 3 ratios up to 0.3 % off, more than the 0.2 % of the unequal-edge test.
+* source edges of 1 ns and 0.5 ns in place of 2 ns: the same number of time points. The points gather in the 15 ns after each phase edge, where the input chains, the gates and the two driver stages switch one after the other.
+
+A driver of one gate and one inverter (201 transistors) took 85 s for the cut deck but read a down/up ratio of 1.054 and moved 0.43 % with unequal edges, so it was dropped.
+
+The range bench runs 17 transients. At tt, side by side with three to eight other transients, one packet a level took 529 s at the former options and 415 s at trtol = 40 and vntol = 1e-6 (the bench as it stands); the former bench, three packets a level, took 1168 s in the sign-off. All three read range_v 3.274 V. With the control inside it took about 10400 s. The ramp bench of 100 cycles took 1120 s at tt and 1460 s at ff_cold (``luabias sim ramp``, one corner a call, before the 200 Ohm source resistors), and read ramp_step_uv 73.90 and deviation_steps 0.029 at tt and 73.77 and 0.0077 at ff_cold, against the stretch row's 5 steps. At ss_hot, with the resistors (``luabias sim ramp --corners ss_hot`` at revision 4a39a5f, beside a CI run), it took 1912 s and read 73.82 uV and 0.00075 steps. It runs in ``signoff run signoff/integrator_long.toml``, which includes signoff/integrator.toml, to hold the CI run within its time; the three corners took 4490 s of one core in the runs above, at least 10 minutes more on 8 cores. signoff/pending has no row for it: the locked list takes only rows that narrow its own, and no item of integrator.toml fails for the ramp, whose stretch row prints 'not measured' there.
