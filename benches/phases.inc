@@ -25,10 +25,15 @@ vp2e p2e_source 0 pulse(0 {vdd} {first + p2e_rise} {edge_p2e} {edge_p2e} {clock_
 vp2 p2_source 0 pulse(0 {vdd} {first + p2_rise} {phase_edge} {phase_edge} {clock_period + p2_fall - p2_rise - phase_edge} {clock_period})
 
 * 200 Ohm from each source to its pin, well under the on-resistance of clockgen's output inverters (3.5 kOhm
-* n-side and 4.6 kOhm p-side at tt, 0.1 V across). With the sources straight on the pins, five runs of the
-* sign-off stopped with a time step too small at node P1E_I1 (step samples 4, 10 and 26, supply and settle at
-* ff_cold); all five finished with the resistors.
+* n-side and 4.6 kOhm p-side at tt, 0.1 V across), and 20 fF of wiring on each pin, as clockgen_phases loads its
+* outputs. With the sources straight on the pins, five runs of the sign-off stopped with a time step too small
+* at node P1E_I1 (step samples 4, 10 and 26, supply and settle at ff_cold); with the resistors alone step sample
+* 26 and a range probe at ff_cold stopped at node P1E. Each stop came within 1 ns after an early phase had fallen.
 rp1e p1e_source p1e 200
 rp1 p1_source p1 200
 rp2e p2e_source p2e 200
 rp2 p2_source p2 200
+cp1e p1e 0 20f
+cp1 p1 0 20f
+cp2e p2e 0 20f
+cp2 p2 0 20f

@@ -135,16 +135,16 @@ tests/test_phase_edges.py runs a short deck (tests/cases/phase_edges: one cycle 
      - P1E 1 ns, P2E 5 ns
      - P1E 5 ns, P2E 1 ns
    * - buffered, input chains and code latches (the design)
-     - step -0.039 %, down/up -0.008 %
-     - step -0.009 %, down/up -0.018 %
+     - step -0.119 %, down/up +0.133 %
+     - step -0.083 %, down/up +0.089 %
    * - TC and TS straight from their gates
-     - within 0.2 %
-     - step +0.412 %, down/up -0.537 %
+     - step within 0.2 %, down/up +0.553 %
+     - step +0.563 %, down/up -0.861 %
    * - buffers on TC and TS only, no input chains (an earlier draft)
      - step +0.269 %, down/up -0.574 %
      - step -0.262 %, down/up +0.535 %
 
-In the earlier draft the top-plate path was two stages deeper than the driven-plate path, which took that much of the 3 ns lead, and the input inverters passed the input slope on. The design's largest move was 0.178 % before the phase sources got their 200 Ohm and the bench its present options (trtol = 40, vntol = 1e-6), and is 0.039 % with both; the two changes were not run apart. The table's rows for the design and for TC and TS straight from their gates are from that run (revision 4a39a5f); the earlier draft's row is from before both changes.
+In the earlier draft the top-plate path was two stages deeper than the driven-plate path, which took that much of the 3 ns lead, and the input inverters passed the input slope on. The design's largest move was 0.178 % before the phase sources got their 200 Ohm and 20 fF and the bench its present options (trtol = 40, vntol = 1e-6), 0.039 % with the resistors alone, and is 0.133 % with both; the changes were not run apart otherwise. So the moves carry about 0.1 % of numerical noise, half the test's limit. The table's rows for the design and for TC and TS straight from their gates are from the run at the revision that added the 20 fF; the earlier draft's row is from before these changes.
 
 Figures at schematic level
 --------------------------

@@ -1,3 +1,4 @@
+import json
 import math
 import re
 from pathlib import Path
@@ -243,3 +244,23 @@ def test_missing_figure_fails(tmp_path, capsys):
 
 def test_garbled_netlist_fails(tmp_path, capsys):
     assert "syntax error" in fails("ota_gain", "ideal_garbled", tmp_path, capsys)
+
+
+# switch_mismatch: 40 top-plate switches, 50 mV across; the sizing's probe gives the switch's Ron at tt
+SWITCH_VDS = 0.05
+
+
+def test_switch_mismatch_has_no_spread_without_mismatch(tmp_path):
+    printed = sim.simulate("switch_mismatch", corners="tt", limits=LIMITS, benches=BENCHES,
+                           netlists=ROOT / "build" / "netlist", build=tmp_path)["tt"][0]
+    ron = json.loads((ROOT / "build" / "sizes.json").read_text())["switch_top"]["ron_ohm"]["tt"]
+    assert printed["sigma_pct"] == pytest.approx(0, abs=1e-6)
+    assert printed["current_ua"] == pytest.approx(SWITCH_VDS / ron * 1e6, rel=0.03)
+
+
+def test_switch_mismatch_spread_against_the_kit_parameters(tmp_path):
+    # threshold 7 mV um over the root of 0.36 um2 at about 2 V of overdrive, mobility 0.5 % um, W and L 3 nm:
+    # about 1.2 % of the on-current; 40 draws read it within a factor of 2
+    printed = sim.simulate("switch_mismatch", corners="tt", mc=1, limits=LIMITS, benches=BENCHES,
+                           netlists=ROOT / "build" / "netlist", build=tmp_path)["tt"][0]
+    assert 0.6 < printed["sigma_pct"] < 2.4
