@@ -68,6 +68,12 @@ let down = (samples[17] - samples[18]) * 1e6
 let ratio_low = vecmin(ratios)
 let ratio_high = vecmax(ratios)
 let down_up = down / step1
+
+* SUM against VCM late in phase 1 of cycle 1, where the amplifier holds SUM at VCM plus its own offset
+let when = start + period + period / 2 - 0.2e-6
+meas tran sum_at find v(xdut.sum) at = $&when
+meas tran vcm_at find v(vcm) at = $&when
+let sum_offset = (sum_at - vcm_at) * 1e3
 let drift_pct = 100 * abs(drift) / step1
 let ratio15 = ratios[14]
 echo step_cu_uv = $&step1
@@ -77,5 +83,6 @@ echo ratio_15 = $&ratio15
 echo down_up_ratio = $&down_up
 echo drift_uv = $&drift
 echo drift_pct = $&drift_pct
+echo sum_offset_mv = $&sum_offset
 .endc
 .end

@@ -1,10 +1,4 @@
-"""Down/up ratio of the step bench over mismatch samples against the amplifier's offset in the same samples.
-
-Reads the run logs that `signoff run signoff/integrator.toml` leaves for the step and ota_offset benches at tt
-(build/signoff/integrator/spec/step/tt_sample_N/run.log and .../ota_offset/tt_sample_N/run.log), fits the half
-difference of the down and up steps, e = (down - up) / 2, to the offset by least squares, and prints the slope
-beside the hand figure Cu / Cf: an offset at SUM adds Cu Vos to every packet, whichever the direction.
-"""
+"""Down/up ratio of the step bench against the offset at SUM in the same run, over the sign-off's samples at tt."""
 import argparse
 import json
 import math
@@ -35,22 +29,19 @@ def figure(text, name, path):
 
 
 def read_samples(spec):
-    """{sample: (up_uv, down_uv, offset_mv)} and the samples whose step run stopped."""
-    step, offset = Path(spec) / "step", Path(spec) / "ota_offset"
+    """{sample: (up_uv, down_uv, offset_mv)} from the step bench's logs, and the samples whose run stopped."""
+    step = Path(spec) / "step"
     numbers = sorted(int(m.group(1)) for entry in (step.iterdir() if step.is_dir() else ())
                      if (m := SAMPLE.match(entry.name)))
     if not numbers:
         raise StudyError(f"{step}: no tt_sample_N folders")
     samples, stopped = {}, []
     for number in numbers:
-        paths = [folder / f"tt_sample_{number}" / "run.log" for folder in (step, offset)]
-        for path in paths:
-            if not path.is_file():
-                raise StudyError(f"{path}: missing")
-        step_text, offset_text = (path.read_text(errors="replace") for path in paths)
-        up = figure(step_text, "step_cu_uv", paths[0])
-        ratio = figure(step_text, "down_up_ratio", paths[0])
-        vos = figure(offset_text, "offset_mv", paths[1])
+        path = step / f"tt_sample_{number}" / "run.log"
+        if not path.is_file():
+            raise StudyError(f"{path}: missing")
+        text = path.read_text(errors="replace")
+        up, ratio, vos = (figure(text, name, path) for name in ("step_cu_uv", "down_up_ratio", "sum_offset_mv"))
         if up is None or ratio is None or vos is None:
             stopped.append(number)
             continue
@@ -77,7 +68,7 @@ def fit(samples):
 
 
 def hand_slope(sizes, corner="tt"):
-    """Cu / Cf in uV of e for each mV of offset."""
+    """Cu / Cf in uV of e for each mV of offset, because an offset at SUM adds Cu Vos to every packet."""
     given = json.loads(Path(sizes).read_text())
     try:
         return given["cu"]["c_ff"][corner] * 1e-15 / (given["cf"]["c_pf"][corner] * 1e-12) * 1e3

@@ -49,7 +49,7 @@ def test_range_of_ratios_in_both_orders(tmp_path, capsys):
 
 def test_offsets_of_the_other_sign_give_the_other_slope(tmp_path):
     case = case_copy(tmp_path)
-    for log in (case / "spec" / "ota_offset").glob("tt_sample_*/run.log"):
+    for log in (case / "spec" / "step").glob("tt_sample_*/run.log"):
         log.write_text(log.read_text().replace("offset_mv = ", "offset_mv = -").replace("= --", "= "))
     assert study.fit(study.read_samples(case / "spec")[0])[0] == pytest.approx(0.3, abs=1e-9)
 
@@ -63,10 +63,18 @@ def test_garbled_figure_fails(tmp_path):
     assert study.main(["--spec", str(case / "spec"), "--sizes", str(case / "sizes.json")]) == 1
 
 
-def test_missing_offset_log_fails(tmp_path):
+def test_missing_step_log_fails(tmp_path):
     case = case_copy(tmp_path)
-    (case / "spec" / "ota_offset" / "tt_sample_3" / "run.log").unlink()
+    (case / "spec" / "step" / "tt_sample_3" / "run.log").unlink()
     with pytest.raises(study.StudyError, match="missing"):
+        study.read_samples(case / "spec")
+
+
+def test_missing_offset_line_fails(tmp_path):
+    case = case_copy(tmp_path)
+    log = case / "spec" / "step" / "tt_sample_2" / "run.log"
+    log.write_text(log.read_text().replace("sum_offset_mv = 0\n", ""))
+    with pytest.raises(study.StudyError, match="0 lines 'sum_offset_mv"):
         study.read_samples(case / "spec")
 
 

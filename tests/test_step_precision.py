@@ -82,3 +82,10 @@ def test_loose_tolerance_misreads_the_step(tmp_path):
     benches = bench_copy(tmp_path / "benches", *LOOSE)
     printed = step_figures(tmp_path / "build", benches)
     assert abs(printed["step_cu_uv"] / capacitor_step_uv() - 1) > TOLERANCE
+
+
+def test_sum_offset_is_out_over_the_gain(tmp_path):
+    # the ideal amplifier holds SUM at VCM - OUT / a0, with OUT still at its starting 1.65 V in cycle 1
+    text = (CASE / "integrator.spice").read_text()
+    gain = kit.number(re.search(r"\ba0=(\S+)", text).group(1))
+    assert step_figures(tmp_path)["sum_offset_mv"] == pytest.approx(-1.65 / gain * 1e3, rel=0.02)
