@@ -28,7 +28,8 @@ vp2 p2_source 0 pulse(0 {vdd} {first + p2_rise} {phase_edge} {phase_edge} {clock
 * n-side and 4.6 kOhm p-side at tt, 0.1 V across), and 20 fF of wiring on each pin, as clockgen_phases loads its
 * outputs. With the sources straight on the pins, five runs of the sign-off stopped with a time step too small
 * at node P1E_I1 (step samples 4, 10 and 26, supply and settle at ff_cold); with the resistors alone step sample
-* 26 and a range probe at ff_cold stopped at node P1E. Each stop came within 1 ns after an early phase had fallen.
+* 26 and a range probe at ff_cold stopped at node P1E. With both, those six runs finish, but step sample 12
+* stopped at node P1E in the next sign-off. Each stop came within 1 ns after an early phase had fallen.
 rp1e p1e_source p1e 200
 rp1 p1_source p1 200
 rp2e p2e_source p2e 200

@@ -148,7 +148,7 @@ cdac and ``luabias size`` were tried as a new user would, and the extracted cdac
 Findings of the review of the control partition
 -----------------------------------------------
 
-The control was moved into its own cell, clockgen, so that the integrator's benches drive its phase inputs from sources. A review of the changed plan found P1 to P4. L1 and L2 were found while the partition was built.
+The control was moved into its own cell, clockgen, so that the integrator's benches drive its phase inputs from sources. A review of the changed plan found P1 to P4. L1 to L3 were found while the partition was built.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,7 @@ The control was moved into its own cell, clockgen, so that the integrator's benc
      - A branch selected in the gap after phase 2 turned its switch to VCM and its driven-plate switch off at the same moment. Both plates floated, the charge of the two switches pulled the top plate to -0.42 V, and the switch to SUM conducted. Each newly selected branch added about 1.5 uV, which read ratio_min 0.973 and a down/up ratio of 0.970 at tt.
      - The code and direction reach the drivers through latches that are open while the early phase 1 is high, so a branch changes its state only once its top plate is held at VCM.
      - The step bench at three corners and over 40 samples in signoff: the cycle after the last code-0 cycle moves OUT by less than 0.01 uV, and the ratio rows hold.
+   * - L3
+     - With the phase sources straight on the integrator's pins, ngspice stopped about one run in ten with a time step too small at node P1E_I1, within 1 ns after an early phase had fallen, and the stopped run printed 0 for every figure.
+     - The sources drive the pins through 200 Ohm into 20 fF of wiring, as clockgen_phases loads clockgen's outputs. One run in 49 still stops, at node P1E; the cause is not found.
+     - signoff reports a stopped run as an error of its row, which stands in signoff/pending with the sample named.

@@ -91,7 +91,7 @@ An unselected branch holds both its plates at VCM, so code 0 toggles no switch.
 Benches
 -------
 
-Every integrator bench instantiates ``integrator`` by name, feeds it from ideal sources and loads OUT with the bus load. It includes build/netlist/params.spice, which ``luabias size`` writes from the design inputs (VCM, VREF, clock period and bus load), and benches/phases.inc, which drives P1, P2, P1E and P2E from pulse sources, each through 200 Ohm (well under the 3.5 to 4.6 kOhm of clockgen's output inverters at tt). With the sources straight on the pins, five runs of the sign-off stopped with a time step too small at node P1E_I1, the first inverter of the P1E input chain: step samples 4, 10 and 26 and the supply and settle runs at ff_cold. All five finished with the resistors, at the options the benches had then (trtol = 20 and vntol = 1e-9 for step). Cycle i starts at 1 us plus i clock periods, when the early phase 2 of the cycle before begins to fall. The gap between the late phase that ends and the early phase that starts is 5 ns at 10 % of the supply, and the lead of each early phase over its late phase is 3 ns at half supply, the least that clockgen's rows allow and measured as clockgen_phases measures them. Every edge takes 2 ns. SEL0 to SEL3 and UPQ change 1 ns after the late phase 2 has reached 0 V, inside the gap, as clockgen changes them. The transient benches set their length with a ``.tran`` line from the parameters and start from ``.ic`` on OUT and SUM.
+Every integrator bench instantiates ``integrator`` by name, feeds it from ideal sources and loads OUT with the bus load. It includes build/netlist/params.spice, which ``luabias size`` writes from the design inputs (VCM, VREF, clock period and bus load), and benches/phases.inc, which drives P1, P2, P1E and P2E from pulse sources, each through 200 Ohm (well under the 3.5 to 4.6 kOhm of clockgen's output inverters at tt) into 20 fF of wiring, the load that clockgen_phases puts on its outputs. With the sources straight on the pins, five runs of the sign-off stopped with a time step too small at node P1E_I1, the first inverter of the P1E input chain (step samples 4, 10 and 26 and the supply and settle runs at ff_cold). With the resistors alone, step sample 26 and a range probe at ff_cold stopped at node P1E. With both, all six of those runs finish, but step sample 12 stopped at node P1E in the CI run of revision fdadb09. Every stop came within 1 ns after P1E or P2E had fallen to 0 V, and any small change of the deck (1 kOhm, no resistor, 1 ns edges, the 20 fF) let the stopped run finish, so the cause is numerical and is not found. Cycle i starts at 1 us plus i clock periods, when the early phase 2 of the cycle before begins to fall. The gap between the late phase that ends and the early phase that starts is 5 ns at 10 % of the supply, and the lead of each early phase over its late phase is 3 ns at half supply, the least that clockgen's rows allow and measured as clockgen_phases measures them. Every edge takes 2 ns. SEL0 to SEL3 and UPQ change 1 ns after the late phase 2 has reached 0 V, inside the gap, as clockgen changes them. The transient benches set their length with a ``.tran`` line from the parameters and start from ``.ic`` on OUT and SUM.
 
 .. list-table:: Integrator benches
    :header-rows: 1
@@ -149,7 +149,7 @@ In the earlier draft the top-plate path was two stages deeper than the driven-pl
 Figures at schematic level
 --------------------------
 
-.. list-table:: Step bench (``luabias sim step``, all three corners in one call)
+.. list-table:: Step bench (``signoff run signoff/integrator.toml``, CI run of revision fdadb09)
    :header-rows: 1
 
    * - figure
@@ -157,37 +157,72 @@ Figures at schematic level
      - tt
      - ss_hot
      - ff_cold
+     - 39 samples at tt
    * - step_cu_uv
      - at most 100
-     - 73.72
-     - 73.68
-     - 73.91
+     - 73.75
+     - 73.66
+     - 74.02
+     - 72.60 to 75.08
    * - ratio_min
      - at least 0.9
      - 0.999
      - 0.999
-     - 0.996
+     - 0.990
+     - at least 0.986
    * - ratio_max
      - at most 1.1
-     - 1.004
-     - 1.002
      - 1.007
+     - 1.007
+     - 1.006
+     - at most 1.020
    * - down_up_ratio
      - 0.97 to 1.03 (the project's rows)
-     - 1.014
-     - 1.009
-     - 1.018
+     - 1.013
+     - 1.008
+     - 1.012
+     - 0.976 to 1.040
    * - drift_pct
      - goal under 1
-     - 0.090
-     - 0.324
-     - 0.000
+     - 0.133
+     - 0.514
+     - 0.001
+     - at most 1.20
+   * - sum_offset_mv
+     -
+     - -0.169
+     - -0.249
+     - -0.168
+     - sigma 0.88
 
-``signoff sim signoff/integrator.toml step --schematic --corner tt --samples 0`` reads the same figures at tt to the last printed digit. The step is 1.7 % below the capacitor ratio (75.00 uV at tt), and the down step is larger than the up step by 1 to 2 %, so a charge of about -0.6 uV a cycle at code 1 does not change sign with the direction. The ratio rows hold with a margin of 9 %.
+The step is 1.7 % below the capacitor ratio (75.00 uV at tt). The ratio rows hold with a margin of 8 %. Sample 12 of the 40 stopped at 161.001 us with a time step too small at node P1E, just after the early phase 2 had fallen, and the figures it printed (0) are not figures; the column holds the other 39. Three samples read a down/up ratio above the project's 1.03 (1.032, 1.036 and 1.040). These rows stand in signoff/pending with their figures.
 
-Over mismatch samples at tt (``signoff run signoff/integrator.toml``, seeds 1 to 40), the step bench stopped with a time step too small at the first inverter of the P1E input chain (node P1E_I1) in two of the first sixteen samples (seeds 4 and 10), late in the run, and the figures it printed for them (0) are not figures. In the samples that ran, the down/up ratio reached 1.038 (seed 6) and 1.032 (seed 3), above the project's 1.03, while the step stayed between 72.6 and 74.4 uV. These rows stand in signoff/pending with their figures.
+Down/up ratio over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Output range (``signoff run signoff/integrator.toml``, at VDD 3.3 V at every corner, as the row asks)
+Every cycle runs the same sequence of top-plate switches whatever the direction: TC opens at the end of the early phase 1, TS closes and opens in the early phase 2, and TC closes again. Only the driven plate moves the other way. So the charge that the top-plate switches and the amplifier's offset leave on Cf is the same in both directions. It adds e to one step and takes it from the other, and the down/up ratio is (q + e) / (q - e) for a packet q. A ratio of 1.03 is e = 1.1 uV at a 74 uV step.
+
+``python3 benchmarks/down_up_offset.py --spec build/signoff/integrator/spec`` fits e = (down - up) / 2 to sum_offset_mv, the offset that the step bench reads at SUM in the same run. On the CI run of revision fdadb09 it read:
+
+.. list-table:: e against the offset at SUM over 39 samples at tt
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - slope
+     - -0.296 +- 0.067 uV for each mV, against the hand figure Cu / Cf = 9.775 fF / 32.58 pF = 0.300 uV/mV
+   * - intercept
+     - +0.456 uV
+   * - residual sigma
+     - 0.366 uV
+   * - offset sigma
+     - 0.88 mV, so 0.26 uV of e
+
+An offset Vos at SUM adds Cu Vos to every packet, which is the hand figure. The intercept is the nominal imbalance of the two top-plate switches' charge, and the residual is their mismatch, because their channel charges cancel only as far as the two devices match. ``luabias sim switch_mismatch --corners tt --mc 1`` draws 40 of the 0.6/0.6 um switches and reads a spread of 0.94 % in their on-current at 50 mV across (the kit's mismatch parameters give about 1.2 %). The channel charge of 2.78 fC then varies by about 26 aC, and if half of each switch's charge reaches SUM, e varies by 0.5 x 1.41 x 26 aC / 32.58 pF = 0.56 uV. The measured 0.37 uV means that about a third of each charge reaches SUM.
+
+The ratio therefore centres on 1 + 2 x 0.456 / 74 = 1.012 and spreads by 2 x 0.45 / 74 = 1.2 % a sigma, and over 40 samples its highest lies about 2 sigma above the centre. Holding 1.03 over 40 samples needs the nominal imbalance near zero and the switch mismatch about halved. A larger switch does not do that, because the mismatch of its charge grows as the square root of its area, and a smaller one settles more slowly. No change of the switches or their drive was tried in this issue.
+
+.. list-table:: Output range (``signoff run signoff/integrator.toml``, CI run of revision fdadb09, at VDD 3.3 V at every corner, as the row asks)
    :header-rows: 1
 
    * - figure
@@ -197,26 +232,26 @@ Over mismatch samples at tt (``signoff run signoff/integrator.toml``, seeds 1 to
      - ff_cold
    * - range_low_v
      -
-     - 0.013
+     - 0.019
      - 0.026
-     - 0.013
+     - 0.006
    * - range_high_v
      -
-     - 3.287
+     - 3.294
      - 3.287
      - 3.294
    * - range_v
      - at least 2.5
      - 3.274
      - 3.261
-     - 3.281
+     - 3.287
    * - local step at mid-scale, uV
      -
-     - 588.8
-     - 591.1
-     - 591.9
+     - 578.1
+     - 610.7
+     - 596.3
 
-The bench's test of a level is the local step at code 8 within 5 % of the mid-scale one. OUT carries no DC load, so the output stage keeps enough gain for that test to within about 20 mV of either supply.
+The bench's test of a level is the local step of one code 8 packet within 5 % of the mid-scale one. OUT carries no DC load, so the output stage keeps enough gain for that test to within about 20 mV of either supply.
 
 .. list-table:: clockgen (``luabias sim clockgen_phases``, ``clockgen_capture`` and ``clockgen_idle``, one corner a call; 40 samples with ``--mc 40 --seed 11``)
    :header-rows: 1
@@ -266,7 +301,7 @@ The bench's test of a level is the local step at code 8 within 5 % of the mid-sc
 
 clockgen_phases loads each output with capacitors for the integrator's input gates at ff_cold and 20 fF of wiring, because an instance of the integrator took 2 to 3.5 times as long. Against that instance they read the gap and the edges up to 0.7 ns worse and the lead up to 0.5 ns better. The capture bench needs chgtol = 1e-18, because with the default of the other benches ngspice stopped some runs with every node at nan while the master latches were open; that setting was found by trial and is not understood.
 
-.. list-table:: Noise and supply (``signoff run signoff/integrator.toml``)
+.. list-table:: Noise and supply (``signoff run signoff/integrator.toml``, CI run of revision fdadb09)
    :header-rows: 1
 
    * - figure
@@ -288,25 +323,23 @@ clockgen_phases loads each output with capacitors for the integrator's input gat
      -
      - 31.87
      - 32.38
-     - none (see below)
+     - 34.43
    * - idd_reset_ua
      -
      - 28.29
      - 29.83
-     - none
+     - 29.15
    * - idd_ua, the larger
      - at most 100
      - 31.87
      - 32.38
-     - none
+     - 34.43
 
-At ff_cold the supply run stopped at 17.0006 us with a time step too small at node P1E_I1, as the ff_cold settle run did at the same moment (the rise of P1E in cycle 1), so the currents it printed (38.63 uA over 0.6 ns, and 0) are not figures.
-
-The settle and stop benches run in the same sign-off, with the project rows settle_100p, settle_150p and settle_300p (at most 8 us, half the period) and stop_error (at most 0.5 steps). The stop bench read error_steps of 0.0004 at tt, 0.0040 at ss_hot and 0.0071 at ff_cold, with every packet of the downward stop and the reversal where it belongs. The settle bench read 3.54 us (100 pF) and 3.26 us (150 pF) at tt and 4.23, 3.87 and 3.92 us at ss_hot (100, 150 and 300 pF). At ff_cold its run stopped after the first load with a time step too small at node P1E_I1, the first inverter of the P1E input chain, as three of the step bench's mismatch samples did. That node sees the bench's 2 ns source edge directly, and the cause is not found. The capture bench of clockgen runs only with chgtol = 1e-18, which was not tried on these benches. The rows stand in signoff/pending.
+The settle and stop benches run in the same sign-off, with the project rows settle_100p, settle_150p and settle_300p (at most 8 us, half the period) and stop_error (at most 0.5 steps). On the CI run of revision fdadb09 the stop bench read error_steps of 0.0003 at tt, 0.0046 at ss_hot and 0.0057 at ff_cold, with every packet of the downward stop and the reversal where it belongs. The settle bench read 3.54, 3.26 and 3.07 us at tt, 4.23, 3.87 and 3.92 us at ss_hot and 3.00, 2.79 and 2.31 us at ff_cold (100, 150 and 300 pF). The supply and settle runs at ff_cold, which stopped before the 200 Ohm and 20 fF went in, now finish. The rows stand in signoff/pending because the integrator has no layout yet.
 
 The offset study (build/study, an ideal source of plus and minus 3 mV in series with the amplifier's input) is written by ``luabias size`` as before and was not run again after the partition.
 
-.. list-table:: Predictions of ``luabias size`` (luabias/predict.py) against the benches at tt
+.. list-table:: Predictions of ``luabias size`` (luabias/predict.py) against the benches at tt (simulated on the CI run of revision fdadb09)
    :header-rows: 1
 
    * - figure
@@ -314,7 +347,7 @@ The offset study (build/study, an ideal source of plus and minus 3 mV in series 
      - simulated
    * - step_cu_uv
      - 74.99
-     - 73.72 (-1.7 %)
+     - 73.75 (-1.7 %)
    * - noise_uvrms
      - 14.04
      - 14.65 (-4.2 %)
@@ -361,6 +394,8 @@ Attempts that were measured and not taken, on the cut deck at tt against trtol =
 * trap at trtol = 40: half the time points, and the cut deck read the step within 0.01 % and the code 2 and 3 ratios within 0.16 %. The whole bench at tt read ratio_max 1.0135 in place of 1.0044, and over samples 4, 6, 10 and 26 the down/up ratio moved up to 0.9 %. With the 200 Ohm source resistors it read the Cu step 0.46 % low and the code 11 step 1.2 % high.
 * gear at trtol = 60 and 80: 14 % and 25 % fewer points than trtol = 40, with the step and the code 2 and 3 ratios up to 0.3 % off, more than the 0.2 % of the unequal-edge test.
 * source edges of 1 ns and 0.5 ns in place of 2 ns: the same number of time points. The points gather in the 15 ns after each phase edge, where the input chains, the gates and the two driver stages switch one after the other.
+
+``.ci/run`` on a clean clone of revision fdadb09, with an empty HOME and nothing else running on 8 cores, took 3715 s (62 minutes), above the target of 60. ``make`` took about 4 minutes. The integrator's sign-off took 2815 s for its spec check and 680 s for its planted faults, and ``make test`` (752 s) and demux8's sign-off ran beside it. The sign-off's runs took 22357 s of wall time in all, 18747 s of them the 43 step runs (436 s each beside seven others), 1705 s the range and the rest under 500 s a bench. Each run takes about 1.8 times as long beside seven others as alone, so the sign-off holds about 12400 s of one core, and 2 cores would take about 2.5 to 3 hours for the whole of ``.ci/run``; that was not run.
 
 A driver of one gate and one inverter (201 transistors) took 85 s for the cut deck but read a down/up ratio of 1.054 and moved 0.43 % with unequal edges, so it was dropped.
 
