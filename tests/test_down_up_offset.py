@@ -70,19 +70,12 @@ def test_missing_step_log_fails(tmp_path):
         study.read_samples(case / "spec")
 
 
-def test_missing_offset_line_fails(tmp_path):
+@pytest.mark.parametrize("sample, line", ((2, "sum_offset_mv = 0"), (1, "step_cu_uv = 80")))
+def test_missing_figure_line_fails(tmp_path, sample, line):
     case = case_copy(tmp_path)
-    log = case / "spec" / "step" / "tt_sample_2" / "run.log"
-    log.write_text(log.read_text().replace("sum_offset_mv = 0\n", ""))
-    with pytest.raises(study.StudyError, match="0 lines 'sum_offset_mv"):
-        study.read_samples(case / "spec")
-
-
-def test_missing_figure_line_fails(tmp_path):
-    case = case_copy(tmp_path)
-    log = case / "spec" / "step" / "tt_sample_1" / "run.log"
-    log.write_text(log.read_text().replace("step_cu_uv = 80\n", ""))
-    with pytest.raises(study.StudyError, match="0 lines 'step_cu_uv"):
+    log = case / "spec" / "step" / f"tt_sample_{sample}" / "run.log"
+    log.write_text(log.read_text().replace(line + "\n", ""))
+    with pytest.raises(study.StudyError, match="0 lines '" + line.split()[0]):
         study.read_samples(case / "spec")
 
 
