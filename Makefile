@@ -7,7 +7,8 @@ SOURCES := $(wildcard luabias/*.py luabias/*/*.py templates/*)
 
 .PHONY: all install test signoff clean
 
-all: build/gds/cdac.gds build/gds/ota.gds build/gds/bias.gds build/gds/demux8.gds
+all: build/gds/cdac.gds build/gds/ota.gds build/gds/bias.gds build/gds/demux8.gds build/gds/clockgen.gds \
+	build/gds/integrator.gds
 
 install: $(VENV)/.installed
 
@@ -23,8 +24,12 @@ build/sizes.json: $(SPEC) signoff/integrator.limits.toml $(SOURCES) | install
 build/gds/cdac.gds: build/sizes.json $(SOURCES) | install
 	$(LUABIAS) layout cdac
 
-build/gds/ota.gds build/gds/bias.gds build/gds/demux8.gds: build/gds/%.gds: build/sizes.json $(SOURCES) | install
+build/gds/ota.gds build/gds/bias.gds build/gds/demux8.gds build/gds/clockgen.gds: build/gds/%.gds: build/sizes.json $(SOURCES) | install
 	$(LUABIAS) layout $*
+
+# the integrator places the cdac, ota and bias cells whole
+build/gds/integrator.gds: build/sizes.json build/gds/cdac.gds build/gds/ota.gds build/gds/bias.gds $(SOURCES) | install
+	$(LUABIAS) layout integrator
 
 test: all
 	$(PY) -m pytest -q -rx

@@ -30,7 +30,7 @@ vsel0 sel0 0 pwl(0 0 {code_at} 0 {code_at+phase_edge} {vdd})
 .control
 * chgtol at its default runs 3 times faster than at 1e-17 and reads the step 0.3 % higher, with a numerical
 * bow of 0.03 step in the deviation, where 1e-17 reads 0.0005 step
-option reltol=1e-4 vntol=1e-9 method=gear gmin=1e-15
+option reltol=1e-4 vntol=1e-9 method=gear gmin=1e-15 pivtol=1e-18
 run
 let period = v(period)[0]
 let start = v(start)[0]

@@ -33,7 +33,7 @@ let state = vector(6)
 * chgtol stays at its default, which reads every local step 0.4 % high, runs 3 times faster than at 1e-17 and
 * finds the same ends; one packet a level in place of three, with vntol = 1e-6 and trtol = 40, read the same
 * range at tt (3.274 V, both ends 6 to 7 mV higher) in a third of the time
-option reltol=1e-4 vntol=1e-6 trtol=40 method=gear
+option reltol=1e-4 vntol=1e-6 trtol=40 method=gear pivtol=1e-18
 run
 let state[5] = v(vdd)[0]
 * taken against the level, because meas keeps 7 digits
@@ -53,7 +53,7 @@ while state[2] - state[1] > 0.01
   alterparam level = $&probe
   * reset parses the circuit again and drops the options, so they follow every reset
   reset
-  option reltol=1e-4 vntol=1e-6 trtol=40 method=gear
+  option reltol=1e-4 vntol=1e-6 trtol=40 method=gear pivtol=1e-18
   run
   let relative = v(out) - v(out)[0]
   let first_at = v(start)[0] + 1.5 * v(period)[0] - 0.2e-6
@@ -77,7 +77,7 @@ while state[2] - state[1] > 0.01
   let probe = (state[1] + state[2]) / 2
   alterparam level = $&probe
   reset
-  option reltol=1e-4 vntol=1e-6 trtol=40 method=gear
+  option reltol=1e-4 vntol=1e-6 trtol=40 method=gear pivtol=1e-18
   run
   let relative = v(out) - v(out)[0]
   let first_at = v(start)[0] + 1.5 * v(period)[0] - 0.2e-6

@@ -24,7 +24,7 @@ vfirst start 0 {first}
 .nodeset v(xdut.pb)=2.2 v(xdut.nb)=0.9
 
 .control
-option reltol=1e-4 vntol=1e-9 method=gear
+option reltol=1e-4 vntol=1e-9 method=gear pivtol=1e-18
 foreach load 100p 150p 300p
   alter cl $load
   run

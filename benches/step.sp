@@ -40,7 +40,10 @@ vupq upq 0 pwl(0 {vdd} {code_at+17*clock_period} {vdd} {code_at+17*clock_period+
 * gmin at 1e-15 in place of 1e-12: some mismatch samples stopped at the operating point with every node at nan.
 * trtol = 40 and vntol = 1e-6 take 23 % fewer time points than trtol = 20 and vntol = 1e-9 and read the same
 * step, ratios and down/up ratio within 0.15 % at tt (reference manual, Integrator, Run time)
-option reltol=1e-4 vntol=1e-6 chgtol=1e-17 trtol=40 method=gear gmin=1e-15
+* pivtol = 1e-18: at ff_cold the extracted integrator's matrix took eleven times the fill-in at the default
+* and a run took three times as long; the step moved by 0.003 %. itl4 = 100 gives the Newton iteration more
+* tries before a time step is cut, against the rare stops at node P1E; whether it ends them is not shown
+option reltol=1e-4 vntol=1e-6 chgtol=1e-17 trtol=40 method=gear gmin=1e-15 pivtol=1e-18 itl4=100
 run
 let period = v(period)[0]
 let start = v(start)[0]

@@ -33,7 +33,7 @@ vupq upq 0 pwl(0 0 {code_at+3*clock_period} 0 {code_at+3*clock_period+phase_edge
 .control
 * chgtol at its default reads the step 0.2 % higher than at 1e-17 and the errors within 0.001 step, in a third
 * of the time
-option reltol=1e-4 vntol=1e-9 method=gear gmin=1e-15
+option reltol=1e-4 vntol=1e-9 method=gear gmin=1e-15 pivtol=1e-18
 run
 let period = v(period)[0]
 let start = v(start)[0]

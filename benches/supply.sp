@@ -31,7 +31,7 @@ vrsw rsw 0 pwl(0 0 {code_at+5*clock_period} 0 {code_at+5*clock_period+phase_edge
 
 .control
 * chgtol at its default reads the same currents to 0.01 % as at 1e-17, in 2.6 times less time
-option reltol=1e-4 vntol=1e-9 method=gear
+option reltol=1e-4 vntol=1e-9 method=gear pivtol=1e-18
 run
 let period = v(period)[0]
 let start = v(start)[0]

@@ -186,3 +186,25 @@ The control was moved into its own cell, clockgen, so that the integrator's benc
      - With the phase sources straight on the integrator's pins, ngspice stopped about one run in ten with a time step too small at node P1E_I1, within 1 ns after an early phase had fallen, and the stopped run printed 0 for every figure.
      - The sources drive the pins through 200 Ohm into 20 fF of wiring, as clockgen_phases loads clockgen's outputs. One run in 49 still stops, at node P1E; the cause is not found.
      - signoff reports a stopped run as an error of its row, which stands in signoff/pending with the sample named.
+
+Integrator layout
+-----------------
+
+These were found while the integrator was drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - X1
+     - The gate lines dropped and ran 0.8 um apart in the order of cdac's pins, so TS0 had one near neighbour and TC0 two, and each rail ran from the driver's column to cdac's. TC0 carried 71.0 fF of wiring against 53.5 fF on TS0, the two top-plate switches of branch 0 opened on unequal edges, and the extracted step bench read a down/up ratio of 1.088 and ratio_max 1.040 at tt.
+     - The gate lines drop and run 2 um apart, the TC and TS (and DR and DC) rails of a branch side by side between VDD and VSS, the shorter line of each pair runs on until both are equally long, and a trim set from the extraction evens the rest to 0.2 fF. The extracted bench then read 1.009 and 1.005 at tt.
+     - The step bench on the extracted integrator at three corners and over 40 samples in signoff. tests/test_layout_integrator.py holds the drawn lengths of each pair equal but for the trim. No test extracts the layout again, so a change that unbalances the lines shows first in the step rows.
+   * - X2
+     - A stand-in for the gate-driver block, drawn as plain rows with a track for each net and a spine at the right (181 um high), read ratios down to 0.62 (code 14) on the extracted step bench at tt (``signoff sim signoff/integrator.toml step --corner tt`` on that drawing). The cause was not traced.
+     - The drivers share luabias/layout/logic.py with clockgen, whose channels share tracks and whose nets climb near their pins (102.5 um by 123.4 um).
+     - The step rows in signoff.

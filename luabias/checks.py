@@ -527,7 +527,11 @@ def cdac_results(layout, top, units):
     return results + [check_guard_rings(layout, top)]
 
 
-def check_cell(cell, gds_path):
+def check_cell(cell, gds_path, netlists="build/netlist"):
+    if cell == "integrator":
+        from luabias.check_integrator import check_integrator
+        check_integrator(gds_path, netlists)
+        return
     if cell == "ota":
         # imported here because check_ota reads its helpers from this module
         from luabias.check_ota import check_ota

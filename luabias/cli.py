@@ -1,14 +1,15 @@
 import argparse
 import subprocess
 import sys
+from pathlib import Path
 
 from luabias.errors import LuabiasError
 from luabias.sim import DEFAULT_LIMITS, DEFAULT_SEED
 
-CELLS = ("cdac", "ota", "bias", "demux8")
+CELLS = ("cdac", "ota", "bias", "demux8", "clockgen", "integrator")
 
 # cells with layout checks of their own
-CHECKED = ("cdac", "ota", "demux8")
+CHECKED = ("cdac", "ota", "demux8", "integrator")
 
 
 def command_size(args):
@@ -27,7 +28,7 @@ def command_layout(args):
     gds = draw(args.cell, build=args.build)
     print(f"wrote {gds}")
     if args.cell in CHECKED:
-        check_cell(args.cell, gds)
+        check_cell(args.cell, gds, Path(args.build) / "netlist")
 
 
 def command_check(args):
@@ -36,7 +37,7 @@ def command_check(args):
     if gds is None:
         from luabias.layout import gds_path
         gds = gds_path(args.cell, args.build)
-    check_cell(args.cell, gds)
+    check_cell(args.cell, gds, Path(args.build) / "netlist")
 
 
 def command_signoff(args):
@@ -58,6 +59,13 @@ def command_sim(args):
         netlists=args.netlists,
         build=args.build,
     )
+
+
+def command_coupling(args):
+    from luabias.coupling import report
+    text, target = report(args.cell, args.nets, top=args.top, netlist=args.netlist, build=args.build)
+    print(text, end="")
+    print(f"wrote {target}")
 
 
 def command_pending(args):
@@ -102,6 +110,14 @@ def parser():
     sim.add_argument("--netlists", default="build/netlist")
     sim.add_argument("--build", default="build")
     sim.set_defaults(run=command_sim)
+
+    coupling = commands.add_parser("coupling", help="capacitance from probed nets to switching nets, extracted")
+    coupling.add_argument("cell")
+    coupling.add_argument("--netlist", help="the extracted netlist (default: build/extracted/CELL.spice)")
+    coupling.add_argument("--nets", default="SUM,OUT", help="probed nets, comma-separated")
+    coupling.add_argument("--top", type=int, default=5, help="largest switching couplings listed for each net")
+    coupling.add_argument("--build", default="build")
+    coupling.set_defaults(run=command_coupling)
 
     views = commands.add_parser("views", help="not built yet")
     views.add_argument("rest", nargs="*")

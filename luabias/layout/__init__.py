@@ -5,7 +5,7 @@ from luabias.errors import LuabiasError
 from luabias.files import read_table
 from luabias.kit import tech_value
 
-CELLS = ("cdac", "ota", "bias", "demux8")
+CELLS = ("cdac", "ota", "bias", "demux8", "clockgen", "integrator")
 
 
 def gds_path(cell, build="build"):
@@ -101,6 +101,14 @@ def draw(cell, build="build"):
         from luabias.layout.demux8 import draw_demux8
 
         library = draw_demux8(build)
+    elif cell == "clockgen":
+        from luabias.layout.logic import draw_clockgen
+
+        library = draw_clockgen(build)
+    elif cell == "integrator":
+        from luabias.layout.integrator import draw_integrator
+
+        library = draw_integrator(build)
     else:
         from luabias.layout.amplifier import draw_amplifier_cell
 

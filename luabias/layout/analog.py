@@ -219,14 +219,15 @@ class Plate:
 
 
 class Row:
-    """Elements placed left to right, with a tap strip or a guard ring, over a routing channel."""
+    """Elements placed left to right, with a tap strip or a closed n-tap or p-tap ring, over a routing channel."""
 
-    def __init__(self, name, elements, tap=None, tap_net=None, ring=None):
+    def __init__(self, name, elements, tap=None, tap_net=None, ring=None, ring_tap="n"):
         self.name = name
         self.elements = elements
         self.tap = tap
         self.tap_net = tap_net
         self.ring = ring
+        self.ring_tap = ring_tap
 
 
 # device library, drawn by KLayout from the kit's PCells
@@ -316,6 +317,11 @@ def tap_strip(canvas, box, kind):
 
 def tap_width():
     return snap_up(rule("Cnt_a") + 2 * rule("Cnt_c") + 100)
+
+
+def least_trunk():
+    """Length of a Metal4 trunk that meets the metal's area rule on its own."""
+    return snap_up(-(-round(1e6 * float(rule_area("Mn_d"))) // wire_width("Metal4")))
 
 
 # assembly
@@ -412,20 +418,23 @@ class Layout:
                         right + RING_GAP, top + RING_GAP)
             if tgo is not None:
                 inner = inner.union(tgo.grown(rule("TGO_b") + 100))
+            if well is not None and row.ring_tap == "p":
+                raise LuabiasError(f"{row.name}: a p-tap ring cannot enclose NWell")
             width = tap_width()
             outer = inner.grown(width)
             ring = gdstk.Cell(f"ring_{row.name}")
             ring_canvas = Canvas(ring)
             for side in (Box(outer.x0, outer.y0, outer.x1, inner.y0), Box(outer.x0, inner.y1, outer.x1, outer.y1),
                          Box(outer.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, outer.x1, inner.y1)):
-                tap_strip(ring_canvas, side, "n")
+                tap_strip(ring_canvas, side, row.ring_tap)
             self.canvas.reference(ring, 0, 0)
             self.cells.append(ring)
             stub_x = outer.x0 + width // 2
             ring_y = (outer.y0 + inner.y0) // 2
             self.canvas.stack(stub_x, ring_y, "Metal1", "Metal2")
             pins.append(Pin(stub_x, ring_y, row.ring))
-            well = outer.grown(rule("NW_e1")) if well is None else well.union(outer.grown(rule("NW_e1")))
+            if row.ring_tap == "n":
+                well = outer.grown(rule("NW_e1")) if well is None else well.union(outer.grown(rule("NW_e1")))
             top = outer.y1
         if well is not None:
             self.canvas.box("NWell", well)
@@ -461,9 +470,8 @@ class Layout:
                     low, high = spans.get(net, (track_y, track_y))
                     spans[net] = (min(low, track_y), max(high, track_y))
         # a trunk that serves one channel still needs the metal's least area
-        least = snap_up(-(-round(1e6 * float(rule_area("Mn_d"))) // wire_width("Metal4")))
         for net, (low, high) in spans.items():
-            self.canvas.wire("Metal4", spine_x[net], low, spine_x[net], max(high, low + least))
+            self.canvas.wire("Metal4", spine_x[net], low, spine_x[net], max(high, low + least_trunk()))
         for net in self.ports:
             if net not in spans:
                 raise LuabiasError(f"{self.name}: port {net} reaches no device")

@@ -3,14 +3,12 @@ from pathlib import Path
 import gdstk
 
 from luabias.errors import LuabiasError
-from luabias.kit import tech_value
 from luabias.layout.amplifier import Plan
-from luabias.layout.analog import (CHANNEL_MARGIN, ELEMENT_GAP, MIN_CHANNEL, RING_GAP, ROW_MARGIN, SPINE_GAP,
-                                   STUB_OFFSET, DeviceLibrary, Layout, Pin, Row, read_subckt, requests, tap_strip,
-                                   tap_width)
-from luabias.layout.canvas import Box, Canvas, nm, pad_size, wire_width
+from luabias.layout.analog import (CHANNEL_MARGIN, MIN_CHANNEL, ROW_MARGIN, SPINE_GAP, DeviceLibrary, Layout, Row,
+                                   least_trunk, read_subckt, requests)
+from luabias.layout.canvas import Box, Canvas, nm, wire_width
 from luabias.layout.devices import build_library
-from luabias.layout.rules import LAYERS, PIN_DATATYPE, rule, snap_up
+from luabias.layout.rules import LAYERS, PIN_DATATYPE, rule
 
 CHANNELS = 8
 PORTS = ["VDD", "VSS", "BUS", *(f"S{k}" for k in range(CHANNELS)), *(f"H{k}" for k in range(CHANNELS))]
@@ -18,19 +16,6 @@ SHARED = ["VDD", "VSS", "BUS"]
 CHANNEL_GAP = 3000
 RAIL_GAP = 2000
 SHIELD = "shield"
-
-
-def least_trunk():
-    """Length of a Metal4 trunk that meets the metal's area rule on its own."""
-    return snap_up(-(-round(1e6 * float(tech_value("Mn_d"))) // wire_width("Metal4")))
-
-
-class GuardedRow(Row):
-    """A row inside a closed guard ring of either tap type: p-tap around NMOS, n-tap in NWell around PMOS."""
-
-    def __init__(self, name, elements, ring, ring_tap):
-        super().__init__(name, elements, ring=ring)
-        self.ring_tap = ring_tap
 
 
 class ChannelLayout(Layout):
@@ -96,62 +81,6 @@ class ChannelLayout(Layout):
                 raise LuabiasError(f"{self.name}: port {net} reaches no device")
             self.canvas.label("Metal4", net, spine_x[net], spans[net][0])
 
-    def place_row(self, row, drawn, row_y, tracks):
-        if not isinstance(row, GuardedRow):
-            return super().place_row(row, drawn, row_y, tracks)
-        x = ROW_MARGIN + 2 * STUB_OFFSET
-        bottom = min(element.box.y0 for element in drawn)
-        pins, tgo, well = [], None, None
-        for element in drawn:
-            dx = x - element.box.x0
-            dy = row_y - bottom
-            self.canvas.reference(element.cell, dx, dy)
-            pins += [Pin(pin.x + dx, pin.y + dy, pin.net) for pin in element.pins]
-            if element.tgo:
-                moved = element.tgo.moved(dx, dy)
-                tgo = moved if tgo is None else tgo.union(moved)
-            if element.well:
-                moved = element.well.moved(dx, dy)
-                well = moved if well is None else well.union(moved)
-            x += element.box.width + ELEMENT_GAP
-        right = x - ELEMENT_GAP
-        top = max(element.box.y1 + row_y - bottom for element in drawn)
-        left = ROW_MARGIN
-
-        if tgo is not None:
-            self.canvas.box("ThickGateOx", tgo)
-            top = max(top, tgo.y1)
-        inner = Box(left + pad_size("Metal2"), min(pin.y for pin in pins) - RING_GAP - pad_size("Metal2"),
-                    right + RING_GAP, top + RING_GAP)
-        if tgo is not None:
-            inner = inner.union(tgo.grown(rule("TGO_b") + 100))
-        if well is not None and row.ring_tap == "p":
-            raise LuabiasError(f"{row.name}: a p-tap ring cannot enclose NWell")
-        width = tap_width()
-        outer = inner.grown(width)
-        ring = gdstk.Cell(f"ring_{row.name}")
-        ring_canvas = Canvas(ring)
-        for side in (Box(outer.x0, outer.y0, outer.x1, inner.y0), Box(outer.x0, inner.y1, outer.x1, outer.y1),
-                     Box(outer.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, outer.x1, inner.y1)):
-            tap_strip(ring_canvas, side, row.ring_tap)
-        self.canvas.reference(ring, 0, 0)
-        self.cells.append(ring)
-        stub_x = outer.x0 + width // 2
-        ring_y = (outer.y0 + inner.y0) // 2
-        self.canvas.stack(stub_x, ring_y, "Metal1", "Metal2")
-        pins.append(Pin(stub_x, ring_y, row.ring))
-        top = outer.y1
-        if row.ring_tap == "n":
-            well = outer.grown(rule("NW_e1")) if well is None else well.union(outer.grown(rule("NW_e1")))
-            self.canvas.box("NWell", well)
-            top = max(top, well.y1)
-
-        # stubs down to the channel
-        for pin in pins:
-            self.canvas.wire("Metal2", pin.x, pin.y, pin.x, tracks[pin.net])
-            self.canvas.stack(pin.x, tracks[pin.net], "Metal2", "Metal3")
-        return {"row": row, "pins": pins, "tracks": tracks, "top": top, "right": right}
-
 
 class DemuxPlan(Plan):
     def __init__(self, path):
@@ -174,8 +103,8 @@ class DemuxPlan(Plan):
         if not plates:
             raise LuabiasError(f"the netlist has no hold plate CH{k}_0")
         return [
-            GuardedRow(f"nmos{k}", nmos, ring="VSS", ring_tap="p"),
-            GuardedRow(f"pmos{k}", pmos, ring="VDD", ring_tap="n"),
+            Row(f"nmos{k}", nmos, ring="VSS", ring_tap="p"),
+            Row(f"pmos{k}", pmos, ring="VDD", ring_tap="n"),
             Row(f"hold{k}", [self.plate(name) for name in plates]),
         ]
 

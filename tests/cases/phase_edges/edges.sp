@@ -23,7 +23,7 @@ vupq upq 0 pwl(0 {vdd} {code_at+3*clock_period} {vdd} {code_at+3*clock_period+ph
 .nodeset v(xdut.pb)=2.2 v(xdut.nb)=0.9
 
 .control
-option reltol=1e-4 vntol=1e-6 chgtol=1e-17 trtol=40 method=gear gmin=1e-15
+option reltol=1e-4 vntol=1e-6 chgtol=1e-17 trtol=40 method=gear gmin=1e-15 pivtol=1e-18 itl4=100
 run
 let period = v(period)[0]
 let start = v(start)[0]

@@ -2,16 +2,16 @@
 
 luabias sizes, draws and signs off an integrator-based switched-capacitor bias DAC in IHP SG13G2. The DAC ramps in steps under 100 uV and refreshes 14 pF hold capacitors through an 8-channel sample-and-hold demultiplexer, so that many gate electrodes of a quantum device share one DAC. Every device is a 3.3 V sg13_hv MOS, a cap_cmim or an rppd resistor, and every figure is simulated inside the kit's model range of -40 to 125 °C.
 
-The first cell built is `cdac`, the integrator's input capacitor array: 15 active cap_cmim units in a binary array (1, 2, 4 and 8 units) inside a ring of 20 dummy units, one pair of top-plate switches for each unit and driven-plate switches for each branch. The amplifier `ota` and its bias `bias` are sized from gm/ID tables, laid out and signed off with their figures after extraction (reference manual, Amplifier and bias). The integrator holds cdac, the amplifier, Cf, the reset switch and the gate drivers of every switch, and takes its phases and code from the control cell `clockgen`; both are simulated and signed off at schematic level (reference manual, Integrator). The eight-channel demultiplexer `demux8` is sized, laid out and signed off with its pedestal after extraction (reference manual, Demultiplexer). The integrator's layout and the top cell follow. signoff/pending lists every part and figure that is not met or not built yet.
+The first cell built is `cdac`, the integrator's input capacitor array: 15 active cap_cmim units in a binary array (1, 2, 4 and 8 units) inside a ring of 20 dummy units, one pair of top-plate switches for each unit and driven-plate switches for each branch. The amplifier `ota` and its bias `bias` are sized from gm/ID tables, laid out and signed off with their figures after extraction (reference manual, Amplifier and bias). The integrator holds cdac, the amplifier, Cf, the reset switch and the gate drivers of every switch, and takes its phases and code from the control cell `clockgen`; both are laid out and signed off on their extracted netlists (reference manual, Integrator). The eight-channel demultiplexer `demux8` is sized, laid out and signed off with its pedestal after extraction (reference manual, Demultiplexer). The top cell follows. signoff/pending lists every part and figure that is not met or not built yet.
 
 ## Set-up
 
 On a fresh machine two commands do all the set-up, from the repository's root:
 
-    make          # installs the Python packages in .venv, sweeps the gm/ID tables, sizes spec/bias_dac.toml, draws cdac, ota, bias and demux8
+    make          # installs the Python packages in .venv, sweeps the gm/ID tables, sizes spec/bias_dac.toml, draws every cell
     make test     # runs the tests
 
-`make` writes build/sizes.json, the netlists in build/netlist (cdac, ota, bias, clockgen, integrator and demux8), and build/gds/cdac.gds, ota.gds, bias.gds and demux8.gds. The gm/ID tables are kept under build/gmid (about 140 MB) and swept again only when the kit's model files or the grid change. `make` also writes build/netlist/params.spice, the bench parameters (VCM, VREF, clock period and bus load) that every integrator bench includes. `luabias netlist` writes the netlists and that file again from build/sizes.json without sizing. `make signoff` then runs the sign-off of the integrator's cells, with every integrator and clockgen bench at three corners and the step bench over 40 mismatch samples, and of demux8.
+`make` writes build/sizes.json, the netlists in build/netlist (cdac, ota, bias, clockgen, integrator and demux8), and build/gds/cdac.gds, ota.gds, bias.gds, clockgen.gds, integrator.gds and demux8.gds. The gm/ID tables are kept under build/gmid (about 140 MB) and swept again only when the kit's model files or the grid change. `make` also writes build/netlist/params.spice, the bench parameters (VCM, VREF, clock period and bus load) that every integrator bench includes. `luabias netlist` writes the netlists and that file again from build/sizes.json without sizing. `make signoff` then runs the sign-off of the integrator's cells, with every integrator and clockgen bench at three corners and the step bench over 40 mismatch samples, and of demux8.
 
 ## Commands
 
@@ -19,8 +19,9 @@ On a fresh machine two commands do all the set-up, from the repository's root:
 |---|---|
 | `luabias size spec/bias_dac.toml` | sizes Cu, Cf, Vstep and the switches from ngspice runs at the corners, and the amplifier and bias from the gm/ID tables; writes build/sizes.json and the netlists |
 | `luabias netlist` | writes the netlists and build/netlist/params.spice again from build/sizes.json, without sizing |
-| `luabias layout cdac`, `ota`, `bias`, `demux8` | draws the cell from the kit's PCells and runs its layout checks |
-| `luabias check cdac`, `ota`, `demux8` | runs the layout checks on the built GDS (cdac: wiring of each unit to its branch, centroid, dummy ring, a guard ring of its own for each switch group; ota: the input pair's centroid and guard ring, traced by wiring; demux8: each channel's dummies at half width on its hold node, a guard ring of its own for each device row) |
+| `luabias layout cdac`, `ota`, `bias`, `clockgen`, `integrator`, `demux8` | draws the cell from the kit's PCells and runs its layout checks; integrator places the built cdac, ota and bias whole |
+| `luabias check cdac`, `ota`, `integrator`, `demux8` | runs the layout checks on the built GDS (cdac: wiring of each unit to its branch, centroid, dummy ring, a guard ring of its own for each switch group; ota: the input pair's centroid and guard ring, traced by wiring; integrator: what SUM reaches, traced by wiring, and the amplifier's checks inside the assembled cell; demux8: each channel's dummies at half width on its hold node, a guard ring of its own for each device row) |
+| `luabias coupling integrator --nets SUM,OUT` | reads the extracted netlist (build/extracted/CELL.spice, from `signoff extract`) and lists the largest capacitances from each net to the switching nets, with the step error of a 3.3 V edge on SUM; writes build/coupling/CELL.txt |
 | `luabias signoff integrator`, `demux8` | runs `signoff run signoff/integrator.toml` or `signoff/demux8.toml` |
 | `luabias sim BENCH --corners tt,ss_hot,ff_cold --mc N --seed S` | runs benches/BENCH.sp on the built netlists, one worker a corner, with N mismatch samples; prints a table and writes build/sim/BENCH/results.json |
 | `luabias views` | not built yet |
