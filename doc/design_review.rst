@@ -208,3 +208,7 @@ These were found while the integrator was drawn and extracted.
      - A stand-in for the gate-driver block, drawn as plain rows with a track for each net and a spine at the right (181 um high), read ratios down to 0.62 (code 14) on the extracted step bench at tt (``signoff sim signoff/integrator.toml step --corner tt`` on that drawing). The cause was not traced.
      - The drivers share luabias/layout/logic.py with clockgen, whose channels share tracks and whose nets climb near their pins (102.5 um by 123.4 um).
      - The step rows in signoff.
+   * - X3
+     - On the extracted clockgen the capture bench read 4 to 6 errors at the three corners (CI run of revision fd16e1e). Each flop took its 1 at the end of phase 2 and lost it when phase 2 began again, because its master and slave, clocked by CK and by CKN one inverter later, were both open for a moment.
+     - The slaves are clocked from P2E through inverters of their own, so a slave closes about 16 ns before its master opens.
+     - The capture bench on the extracted clockgen at three corners (no error, outside CI); the project row clockgen_capture in signoff.

@@ -53,7 +53,7 @@ SUM, the top nodes T1 to T15 and the driven plates D0 to D3 inside cdac, and the
 Control
 -------
 
-``clockgen`` is drawn from sg13_hv devices at 3.3 V. A chain of twelve slow inverters (long channels) delays CLK. Phase 1 is the NOR of the complements of CLK and of the delayed copy, so it starts only once the delayed copy has risen and ends as soon as CLK falls. Phase 2 is the same with CLK and the delayed copy themselves. Each phase is buffered into its early version (P1E, P2E) and then, through four more slow inverters, into its late version (P1, P2). B0 to B3 and UP are captured by master-slave flops on the falling edge of P2, and RST clears them through NOR gates in both latches. A fifth flop, loaded with VDD, takes RSW low at the first capture after RST has fallen.
+``clockgen`` is drawn from sg13_hv devices at 3.3 V. A chain of twelve slow inverters (long channels) delays CLK. Phase 1 is the NOR of the complements of CLK and of the delayed copy, so it starts only once the delayed copy has risen and ends as soon as CLK falls. Phase 2 is the same with CLK and the delayed copy themselves. Each phase is buffered into its early version (P1E, P2E) and then, through four more slow inverters, into its late version (P1, P2). B0 to B3 and UP are captured by master-slave flops on the falling edge of P2, and RST clears them through NOR gates in both latches. The masters are clocked from P2 and the slaves from P2E, so when phase 2 begins a slave closes about 16 ns before its master opens. A fifth flop, loaded with VDD, takes RSW low at the first capture after RST has fallen.
 
 Gate drivers
 ------------
@@ -91,11 +91,11 @@ An unselected branch holds both its plates at VCM, so code 0 toggles no switch.
 Layout
 ------
 
-``luabias layout integrator`` draws build/gds/integrator.gds, 414.2 um wide and 303.3 um high, and runs ``luabias check integrator`` on it. ``luabias layout clockgen`` draws build/gds/clockgen.gds, 102.3 um by 114.9 um. Both take their devices from the kit's PCells through KLayout, and the integrator places cdac, ota and bias whole, each from its own GDS, so the three cells are drawn and checked once.
+``luabias layout integrator`` draws build/gds/integrator.gds, 414.2 um wide and 303.3 um high, and runs ``luabias check integrator`` on it. ``luabias layout clockgen`` draws build/gds/clockgen.gds, 102.5 um by 120.5 um. Both take their devices from the kit's PCells through KLayout, and the integrator places cdac, ota and bias whole, each from its own GDS, so the three cells are drawn and checked once.
 
 The plan view, with x to the right and y up, has three parts. The gate drivers sit at the lower left, and cdac sits directly above them with its right edge level with theirs. The reset switch follows in its own p-tap ring at the top of the cell's left half, and the amplifier and then its bias stand on the baseline to the right. Cf is one row of five plates across the top, with 3 um between their Metal5 bottom plates. The top plates are joined on TopMetal1 along the upper edge of the row and the bottom plates on Metal5 along the lower edge, so the two joins never overlap. Below the whole cell runs one Metal3 rail for each net that links the parts (the 16 switch gates, RSW_G, VDD, VSS, VCM, VREF, PB and NB). Every pin drops to its rail on a Metal4 column of its own. No wire of the top cell passes over the drivers, whose own Metal4 columns cover the whole block.
 
-The drivers are drawn by luabias/layout/logic.py, which clockgen shares. NMOS and PMOS rows alternate, each inside its own closed guard ring (p-tap on VSS, n-tap in NWell on VDD), and the NMOS and PMOS of a gate stand in facing rows in netlist order. Each row has a Metal3 channel below it, in which nets that do not overlap share a track, and a net that spans rows climbs on its own Metal4 column near its pins. A port's column stays free over the whole block, so the top cell can reach its label from above or below. The integrator's 238 driver devices fill ten rows (102.5 um by 123.4 um), and clockgen's 222 devices fill ten rows of the same kind.
+The drivers are drawn by luabias/layout/logic.py, which clockgen shares. NMOS and PMOS rows alternate, each inside its own closed guard ring (p-tap on VSS, n-tap in NWell on VDD), and the NMOS and PMOS of a gate stand in facing rows in netlist order. Each row has a Metal3 channel below it, in which nets that do not overlap share a track, and a net that spans rows climbs on its own Metal4 column near its pins. A port's column stays free over the whole block, so the top cell can reach its label from above or below. The integrator's 238 driver devices fill ten rows (102.5 um by 123.4 um), and clockgen's 226 devices are drawn the same way.
 
 SUM is kept short and high. cdac's SUM pin leaves its right edge on Metal2 for 1.2 um and rises on a 1.64 um wide TopMetal1 riser of 14 um into the top plate of the second plate. The reset switch's SUM terminal rises the same way into the third plate, and the amplifier's INN trunk climbs on Metal4 above the amplifier and rises on TopMetal1 into the fifth plate. Beyond these three risers SUM runs only on the plates' own TopMetal1, over their top plates. The first riser crosses the four TS escapes of cdac on Metal2 just above its foot, the only place where SUM passes over a gate line. OUT reaches the bottom plates on Metal5 risers from the amplifier's OUT trunk and from the reset switch, and its port label sits on the amplifier's riser. The top cell labels every port, SUM on TopMetal1 and T1 to T15 on Metal4 over cdac's own labels.
 
@@ -244,45 +244,97 @@ In the earlier draft the top-plate path was two stages deeper than the driven-pl
 Figures after extraction
 ------------------------
 
-signoff extracts clockgen and integrator whole (cdac, ota and bias inside it), and every integrator and clockgen row is measured on those netlists. The step bench read at the two corners that had finished in the sign-off run of this revision outside CI (``signoff run signoff/integrator.toml``, stopped before its mismatch samples were done):
+signoff extracts clockgen and integrator whole (cdac, ota and bias inside the integrator), and every integrator and clockgen row is measured on those netlists. The CI run of revision fd16e1e (``signoff run signoff/integrator.toml``, build/ci/integrator.txt) read:
 
-.. list-table:: Step bench, schematic (CI run of revision fdadb09) and extracted
+.. list-table:: Integrator rows, schematic (CI run of revision fdadb09) and extracted (CI run of revision fd16e1e)
    :header-rows: 1
 
    * - figure
-     - schematic tt
-     - extracted tt
-     - schematic ss_hot
-     - extracted ss_hot
+     - limit
+     - schematic tt / ss_hot / ff_cold
+     - extracted tt / ss_hot / ff_cold
+     - extracted, 40 samples at tt
    * - step_cu_uv
-     - 73.75
-     - 77.58
-     - 73.66
-     - 77.02
+     - at most 100
+     - 73.75 / 73.66 / 74.02
+     - 77.57 / 77.02 / 78.22
+     - 76.40 to 78.97
    * - ratio_min
-     - 0.999
-     - 0.992
-     - 0.999
-     - 0.995
+     - at least 0.9
+     - 0.999 / 0.999 / 0.990
+     - 0.992 / 0.995 / 0.990
+     - at least 0.978
    * - ratio_max
-     - 1.007
-     - 1.005
-     - 1.007
-     - 1.004
+     - at most 1.1
+     - 1.007 / 1.007 / 1.006
+     - 1.005 / 1.004 / 1.005
+     - at most 1.021
    * - down_up_ratio
-     - 1.013
-     - 1.009
-     - 1.008
-     - 1.008
-   * - drift_pct
-     - 0.133
-     - 0.099
-     - 0.514
-     - 0.655
+     - 0.97 to 1.03 (the project's rows)
+     - 1.013 / 1.008 / 1.012
+     - 1.009 / 1.008 / 1.008
+     - 0.982 to 1.051
+   * - range_v
+     - at least 2.5
+     - 3.274 / 3.261 / 3.287
+     - 3.274 / 3.261 / 3.281
+     -
+   * - noise_uvrms
+     - at most 200
+     - 14.65 / 18.87 / 11.56
+     - 14.64 / 18.87 / 11.56
+     -
+   * - idd_ua
+     - at most 100
+     - 31.87 / 32.38 / 34.43
+     - 32.27 / 32.74 / 34.84
+     -
+   * - stop error_steps
+     - at most 0.5
+     - 0.0003 / 0.0046 / 0.0057
+     - at most 0.0020
+     -
+   * - settle_100p_us
+     - at most 8
+     - 3.54 / 4.23 / 3.00
+     - 4.12 at ss_hot, at least 2.99
+     -
 
-The step grows by 5.2 % at tt. Inside cdac each top-plate wire couples 0.41 to 0.50 fF to its unit's driven-plate wire, 4.7 % of Cu, which moves with the driven plate and adds to the unit's charge (``signoff extract signoff/integrator.toml integrator``, summed over the capacitors between each T net and the D nets). The same holds for every unit, so the ratios stay put. The SUM to OUT wiring (33.5 fF) adds 0.1 % to Cf. The down/up ratio reads 1.009 against 1.013 at tt, a move whose cause was not traced. The first 13 of the 40 mismatch samples read a down/up ratio from 0.982 to 1.027 and ratio_min from 0.983 to 0.998. That spread, about 1.4 % a sigma, puts the highest of 40 samples above the project's 1.03 and can put the lowest below 0.97, so both down/up rows stand in signoff/pending. The figures of the other rows and of all 40 samples are in CI's output for this revision (build/ci/integrator.txt).
+Every integrator row is met after extraction but the down/up ratio over mismatch, whose highest three samples read 1.031, 1.034 and 1.051 (mean 1.009, 1.4 % a sigma). That row stands in signoff/pending. The step grows by 5.2 % at tt. Inside cdac each top-plate wire couples 0.41 to 0.50 fF to its unit's driven-plate wire, 4.7 % of Cu, which moves with the driven plate and adds to the unit's charge (``signoff extract signoff/integrator.toml integrator``, summed over the capacitors between each T net and the D nets). The same holds for every unit, so the ratios stay put. The SUM to OUT wiring (33.5 fF) adds 0.1 % to Cf. The down/up ratio reads 1.009 against 1.013 at tt, a move whose cause was not traced. The offset at SUM spreads by 0.63 mV a sigma over the samples. The area stretch row is missed at 125617 um2 (Layout above). No step run stopped with a time step too small in that CI run.
 
-At ff_cold the extracted integrator ran three times as slowly as at tt for the same time points (560 s against 153 s for three and a half cycles of the step bench, side by side with eight other runs). Its matrix took 32365 fill-in entries against 2933 at tt, because at the default pivot tolerance of 1e-13 the solver refused the small diagonal entries of the cold, gmin = 1e-15 matrix. With pivtol = 1e-18 it took 2373 fill-ins and 167 s and read the same step within 0.003 %, so the integrator's transient benches set it. The step bench also sets itl4 = 100 against the stops at node P1E, which is not shown to end them. A whole step run on the extracted integrator took 13 to 15 minutes beside seven others in the sign-off, against the plan's 300 s of one core, and about 800 s when three and a half cycles are scaled up.
+clockgen's capture bench read 4, 6 and 4 errors at tt, ss_hot and ff_cold in that run, every one a captured 1 lost in mid-cycle. SEL0 fell at 9.064 us, 4 ns after P2 rose, so a B that had fallen after the capture ran through both latches. When phase 2 begins, CK falls one inverter ahead of CKN, and until CKN rises the PMOS halves of the master's and the slave's clocked inverters conduct together. The schematic passes the same bench, so the wiring of CK and CKN, each of which drives six flops, is the likely difference; the delay from CK to CKN was not measured. The slaves are now clocked from P2E through their own pair of inverters (CKE, CKEN), which leads P2 by about 16 ns at both edges, so the slave closes before the master opens. At the capture the slave opens some 18 ns before the master closes, while B must still be steady, so the flop takes the same value. With that change (``signoff sim signoff/integrator.toml clockgen_capture clockgen_idle`` and ``clockgen_phases``, on the extracted clockgen, outside CI) the capture bench reads no error at the three corners, the idle bench holds, and the phases read:
+
+.. list-table:: clockgen_phases on the extracted clockgen, with the slaves on P2E
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - 40 samples at tt
+   * - gap_ns
+     - at least 5
+     - 22.19
+     - 35.24
+     - 16.52
+     - 22.04 to 22.29
+   * - lead_ns
+     - at least 3
+     - 12.16
+     - 19.46
+     - 8.89
+     - 12.08 to 12.22
+   * - edge_ns
+     - at most 5
+     - 1.95
+     - 3.12
+     - 1.45
+     - 1.90 to 2.01
+
+The slowest edge doubled against the CI run before the change (1.03 ns at most over its samples at tt), because P2E now also drives the CKE inverter across the block. This change was not run through CI.
+
+At ff_cold the extracted integrator ran three times as slowly as at tt for the same time points (560 s against 153 s for three and a half cycles of the step bench, side by side with eight other runs). Its matrix took 32365 fill-in entries against 2933 at tt, because at the default pivot tolerance of 1e-13 the solver refused the small diagonal entries of the cold, gmin = 1e-15 matrix. With pivtol = 1e-18 it took 2373 fill-ins and 167 s and read the same step within 0.003 %, so the integrator's transient benches set it. The step bench also sets itl4 = 100 against the stops at node P1E, which is not shown to end them. A step run on the extracted integrator took 12 to 13 minutes beside seven others in that CI run, against the plan's 300 s of one core. The integrator's sign-off took 5854 s for its rows and the whole CI run 7889 s (131 minutes), against the plan's 60 minutes.
 
 Figures at schematic level
 --------------------------

@@ -24,9 +24,9 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} VDD sg13_hv_pmos w={{ size.wp }}
 {{ clocked(name ~ '_MI', d, name ~ '_M1', 'CKN', 'CK') -}}
 {{ nor(name ~ '_MR', name ~ '_M1', 'RST', name ~ '_M2') -}}
 {{ clocked(name ~ '_MF', name ~ '_M2', name ~ '_M1', 'CK', 'CKN') -}}
-{{ clocked(name ~ '_SI', name ~ '_M2', name ~ '_S1', 'CK', 'CKN') -}}
+{{ clocked(name ~ '_SI', name ~ '_M2', name ~ '_S1', 'CKE', 'CKEN') -}}
 {{ nor(name ~ '_SR', name ~ '_S1', 'RST', q) -}}
-{{ clocked(name ~ '_SF', q, name ~ '_S1', 'CKN', 'CK') -}}
+{{ clocked(name ~ '_SF', q, name ~ '_S1', 'CKEN', 'CKE') -}}
 {% if q_n %}{{ inv(name ~ '_Q', q, q_n) }}{% endif %}
 {%- endmacro -%}
 {% macro phase(number, start) -%}
@@ -54,9 +54,13 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} VDD sg13_hv_pmos w={{ size.wp }}
 {{ inv('CLKD', 'CLKD_N', 'CLKD') }}
 {{ phase(1, ['CLKN', 'CLKD_N']) }}
 {{ phase(2, ['CLKP', 'CLKD']) }}
-* the flops load when the late phase 2 ends, before phase 1 begins
+* the flops load when the late phase 2 ends, before phase 1 begins. The slaves follow the early phase 2,
+* so they close some 16 ns before the masters open when phase 2 begins: clocked from one pair, the
+* extracted flops passed B through both latches in the few ns between CK and CKN and lost a captured 1
 {{ inv('CK', 'P2', 'CK') -}}
-{{ inv('CKN', 'CK', 'CKN') }}
+{{ inv('CKN', 'CK', 'CKN') -}}
+{{ inv('CKE', 'P2E', 'CKE') -}}
+{{ inv('CKEN', 'CKE', 'CKEN') }}
 {% for branch in range(4) -%}
 {{ flop('B' ~ branch, 'B' ~ branch, 'SEL' ~ branch) }}
 {% endfor -%}
