@@ -332,9 +332,9 @@ clockgen's capture bench read 4, 6 and 4 errors at tt, ss_hot and ff_cold in tha
      - 1.45
      - 1.90 to 2.01
 
-The slowest edge doubled against the CI run before the change (1.03 ns at most over its samples at tt), because P2E now also drives the CKE inverter across the block. This change was not run through CI.
+The slowest edge doubled against the CI run before the change (1.03 ns at most over its samples at tt). P2E now also drives the CKE inverter, but the cause of the slower edge was not traced.
 
-At ff_cold the extracted integrator ran three times as slowly as at tt for the same time points (560 s against 153 s for three and a half cycles of the step bench, side by side with eight other runs). Its matrix took 32365 fill-in entries against 2933 at tt, because at the default pivot tolerance of 1e-13 the solver refused the small diagonal entries of the cold, gmin = 1e-15 matrix. With pivtol = 1e-18 it took 2373 fill-ins and 167 s and read the same step within 0.003 %, so the integrator's transient benches set it. The step bench also sets itl4 = 100 against the stops at node P1E, which is not shown to end them. A step run on the extracted integrator took 12 to 13 minutes beside seven others in that CI run, against the plan's 300 s of one core. The integrator's sign-off took 5854 s for its rows and the whole CI run 7889 s (131 minutes), against the plan's 60 minutes.
+At ff_cold the extracted integrator ran three times as slowly as at tt for the same time points (560 s against 153 s for three and a half cycles of the step bench, side by side with eight other runs). Its matrix took 32365 fill-in entries against 2933 at tt, probably because at the default pivot tolerance of 1e-13 the solver refused small diagonal entries of the cold matrix; that was not checked. With pivtol = 1e-18 it took 2373 fill-ins and 167 s and read the same step within 0.003 %, so the integrator's transient benches set it. The step bench also sets itl4 = 100 against the stops at node P1E, which is not shown to end them. A step run on the extracted integrator took 12 to 13 minutes beside seven others in that CI run, against the plan's 300 s of one core. The integrator's sign-off took 5854 s for its rows and the whole CI run 7889 s (131 minutes), against the plan's 60 minutes.
 
 Figures at schematic level
 --------------------------

@@ -55,8 +55,7 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} VDD sg13_hv_pmos w={{ size.wp }}
 {{ phase(1, ['CLKN', 'CLKD_N']) }}
 {{ phase(2, ['CLKP', 'CLKD']) }}
 * the flops load when the late phase 2 ends, before phase 1 begins. The slaves follow the early phase 2,
-* so they close some 16 ns before the masters open when phase 2 begins: clocked from one pair, the
-* extracted flops passed B through both latches in the few ns between CK and CKN and lost a captured 1
+* so they close before the masters open; clocked from CK and CKN alone, the extracted flops lost captured 1s
 {{ inv('CK', 'P2', 'CK') -}}
 {{ inv('CKN', 'CK', 'CKN') -}}
 {{ inv('CKE', 'P2E', 'CKE') -}}
