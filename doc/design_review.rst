@@ -212,3 +212,7 @@ These were found while the integrator was drawn and extracted.
      - On the extracted clockgen the capture bench read 4 to 6 errors at the three corners (CI run of revision fd16e1e). Each flop took its 1 at the end of phase 2 and lost it when phase 2 began again, because its master and slave, clocked by CK and by CKN one inverter later, were both open for a moment.
      - The slaves are clocked from P2E through inverters of their own, so a slave closes about 16 ns before its master opens.
      - The capture bench on the extracted clockgen at three corners (no error, outside CI); the project row clockgen_capture in signoff.
+   * - X4
+     - The CI run of revision c8297b1 did not land, because it ran past CI's 120 minutes. The one of revision fd16e1e took 131 minutes, 43 step runs of 13 to 22 minutes and a faults stage of 30 minutes that reran the whole step bench under cf_halved.
+     - The step bench runs on KLU (13 % less CPU, the same figures within 0.05 %). cf_halved is judged on step_cu_short, a bench of three and a half cycles that reads the code 1 step within 0.04 % of the step bench.
+     - The clean-clone run of .ci/run (Run time in the integrator manual); tests/test_step_precision.py holds the short bench to the ideal integrator and to twice the step with Cf halved.

@@ -336,6 +336,88 @@ The slowest edge doubled against the CI run before the change (1.03 ns at most o
 
 At ff_cold the extracted integrator ran three times as slowly as at tt for the same time points (560 s against 153 s for three and a half cycles of the step bench, side by side with eight other runs). Its matrix took 32365 fill-in entries against 2933 at tt, probably because at the default pivot tolerance of 1e-13 the solver refused small diagonal entries of the cold matrix; that was not checked. With pivtol = 1e-18 it took 2373 fill-ins and 167 s and read the same step within 0.003 %, so the integrator's transient benches set it. The step bench also sets itl4 = 100 against the stops at node P1E, which is not shown to end them. A step run on the extracted integrator took 12 to 13 minutes beside seven others in that CI run, against the plan's 300 s of one core. The integrator's sign-off took 5854 s for its rows and the whole CI run 7889 s (131 minutes), against the plan's 60 minutes.
 
+That run was over CI's limit of 120 minutes, so two changes shorten it. First, the step bench runs on KLU in place of Sparse 1.3. Alone on the machine, the first two and a half cycles of the step bench at tt took 50.9 s on KLU against 58.6 s on Sparse, for the same 2931 time points (ngspice's ``rusage``). Loading the matrix, which is mostly the evaluation of the PSP transistors, takes 80 % of a run, so no solver can give much more. The whole bench at tt on Sparse took 711 s alone, with 26719 accepted and 8355 rejected time points, nearly all within 30 ns of the two groups of phase edges in each cycle. Second, the cf_halved fault is judged on the project row step_cu_short (at most 100 uV), whose bench benches/step_short.sp runs one cycle at code 0 and two at code 1, three and a half cycles in place of eighteen and a half. It reads the code 1 step within 0.04 % of the step bench at every corner, and the fault's run took 292 s in place of 1776 s (``signoff run signoff/integrator.toml --only faults``, 153.8 to 156.1 uV under the fault).
+
+.. list-table:: Code 1 step in uV on the extracted integrator (``signoff sim signoff/integrator.toml step step_short --corner tt,ss_hot,ff_cold --samples 0``, both on KLU)
+   :header-rows: 1
+
+   * - corner
+     - step bench
+     - short bench, first step
+     - short bench, second step
+     - step bench, down/up ratio
+   * - tt
+     - 77.616
+     - 77.591
+     - 77.587
+     - 1.0085
+   * - ss_hot
+     - 77.034
+     - 77.024
+     - 77.034
+     - 1.0075
+   * - ff_cold
+     - 78.227
+     - 78.229
+     - 78.214
+     - 1.0082
+
+Looser tolerances were tried on a cut deck of the step bench on the extracted integrator at tt (two cycles at code 0, two at code 1 up and two down, six and a half cycles), with the down/up ratio as the most sensitive figure. The two tightest runs, trtol = 7 and reltol = 1e-5, read 1.00872 and 1.00869, and the bench's options on KLU read 1.00869. Sparse read 1.00919 with the same options, so about 0.05 % of the ratio is numerical noise. A looser chgtol is the only option that took many points away, and it moved the ratio by 0.14 % and more, so the options stay as they were.
+
+.. list-table:: Cut deck at tt, extracted integrator, options of the step bench unless named (side by side with four to six other runs)
+   :header-rows: 1
+
+   * - variant
+     - accepted points
+     - rejected points
+     - up step, uV
+     - down/up ratio
+   * - Sparse (the former bench)
+     - 8079
+     - 2494
+     - 77.579
+     - 1.00919
+   * - KLU (the bench)
+     - 8057
+     - 2474
+     - 77.612
+     - 1.00869
+   * - KLU, trtol = 7
+     - 14753
+     - 4168
+     - 77.585
+     - 1.00872
+   * - KLU, reltol = 1e-5
+     - 17539
+     - 4620
+     - 77.581
+     - 1.00869
+   * - KLU, chgtol = 1e-18
+     - 9439
+     - 2691
+     - 77.634
+     - 1.00819
+   * - Sparse, chgtol = 1e-16
+     - 6367
+     - 2244
+     - 77.510
+     - 1.01057
+   * - Sparse, chgtol = 1e-15
+     - 3898
+     - 1414
+     - 77.399
+     - 1.01177
+   * - Sparse, chgtol = 1e-14
+     - 2167
+     - 666
+     - 78.790
+     - 0.96367
+   * - Sparse, reltol = 1e-3
+     - 2917
+     - 913
+     - 78.335
+     - 0.99052
+
 Figures at schematic level
 --------------------------
 
