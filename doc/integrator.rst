@@ -362,9 +362,7 @@ That run was over CI's limit of 120 minutes, so two changes shorten it. First, t
      - 78.214
      - 1.0082
 
-Looser tolerances were tried on a cut deck of the step bench on the extracted integrator at tt (two cycles at code 0, two at code 1 up and two down, six and a half cycles), with the down/up ratio as the most sensitive figure. The two tightest runs, trtol = 7 and reltol = 1e-5, read 1.00872 and 1.00869, and the bench's options on KLU read 1.00869. Sparse read 1.00919 with the same options, so about 0.05 % of the ratio is numerical noise. A looser chgtol is the only option that took many points away, and it moved the ratio by 0.14 % and more, so the options stay as they were.
-
-.ci/run on a clean clone of revision ba2f2de, with an empty HOME and nothing else running on 8 cores, passed in 6144 s (102 minutes). The integrator's sign-off took 5553 s for its rows and 284 s for its planted faults, and ended SIGNOFF OPEN with down_up_ratio_high alone failing (0.981 to 1.050 over the 40 samples, three above 1.03). A step run took 737 to 1106 s beside seven others. The step bench's figures moved with KLU by up to 0.06 % (step_cu 77.62, 77.03 and 78.23 uV), the other integrator rows read as in the CI run of revision fd16e1e, and clockgen's rows as in the runs after the flop change (capture 0 errors, gap 22.04 to 22.29 ns, lead 12.08 to 12.22 ns and edge 1.90 to 2.01 ns over the 40 samples). On a machine of 2 cores the run would take about four times as long and would not finish within CI's limit; that was not run.
+Looser tolerances were tried on a cut deck of the step bench on the extracted integrator at tt (two cycles at code 0, two at code 1 up and two down, six and a half cycles), with the down/up ratio as the most sensitive figure. Tighter runs read 1.00872 (trtol = 7), 1.00869 (reltol = 1e-5) and 1.00819 (chgtol = 1e-18), and the bench's options on KLU read 1.00869. Sparse read 1.00919 with the same options, so about 0.05 % of the ratio is numerical noise. A looser chgtol or reltol took many points away but moved the ratio by 0.14 % and more, so the options stay as they were.
 
 .. list-table:: Cut deck at tt, extracted integrator, options of the step bench unless named (side by side with four to six other runs)
    :header-rows: 1
@@ -419,6 +417,8 @@ Looser tolerances were tried on a cut deck of the step bench on the extracted in
      - 913
      - 78.335
      - 0.99052
+
+.ci/run on a clean clone of revision ba2f2de, with an empty HOME and nothing else running on 8 cores, passed in 6144 s (102 minutes). The integrator's sign-off took 5553 s for its rows and 284 s for its planted faults, and ended SIGNOFF OPEN with down_up_ratio_high alone failing (0.981 to 1.050 over the 40 samples, three above 1.03). A step run took 737 to 1106 s beside seven others. The step bench's figures moved with KLU by up to 0.06 % (step_cu 77.62, 77.03 and 78.23 uV), the other integrator rows read as in the CI run of revision fd16e1e, and clockgen's rows as in the runs after the flop change (capture 0 errors, gap 22.04 to 22.29 ns, lead 12.08 to 12.22 ns and edge 1.90 to 2.01 ns over the 40 samples). On a machine of 2 cores the run would take about four times as long and would not finish within CI's limit; that was not run.
 
 Figures at schematic level
 --------------------------

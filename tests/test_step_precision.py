@@ -48,9 +48,9 @@ def bench_copy(folder, *edits):
     return folder
 
 
-def step_figures(build, benches=BENCHES):
+def step_figures(build, benches=BENCHES, bench="step", netlists=CASE):
     results = sim.simulate(
-        "step", corners="tt", limits=LIMITS, benches=benches, netlists=CASE, build=build
+        bench, corners="tt", limits=LIMITS, benches=benches, netlists=netlists, build=build
     )
     return results["tt"][0]
 
@@ -92,22 +92,17 @@ def test_sum_offset_is_out_over_the_gain(tmp_path):
 
 
 def test_short_bench_holds_an_ideal_integrator(tmp_path):
-    results = sim.simulate(
-        "step_short", corners="tt", limits=LIMITS, benches=BENCHES, netlists=CASE, build=tmp_path
-    )
-    printed = results["tt"][0]
+    printed = step_figures(tmp_path, bench="step_short")
     assert printed["step_cu_uv"] == pytest.approx(capacitor_step_uv(), rel=TOLERANCE)
     assert printed["second_step_uv"] == pytest.approx(capacitor_step_uv(), rel=TOLERANCE)
 
 
 def test_short_bench_reads_a_halved_feedback(tmp_path):
-    # Cf at half its value doubles the step, which the short bench must read and the step_cu row then fails
+    # Cf at half its value doubles the step, which the short bench must read so that step_cu_short fails
     case = tmp_path / "case"
     case.mkdir()
     text = (CASE / "integrator.spice").read_text()
     cf = re.search(r"\bcf=(\S+)", text, re.I).group(1)
     case.joinpath("integrator.spice").write_text(text.replace(f"cf={cf}", f"cf={kit.number(cf) / 2:g}", 1))
-    results = sim.simulate(
-        "step_short", corners="tt", limits=LIMITS, benches=BENCHES, netlists=case, build=tmp_path / "build"
-    )
-    assert results["tt"][0]["step_cu_uv"] == pytest.approx(2 * capacitor_step_uv(), rel=TOLERANCE)
+    printed = step_figures(tmp_path / "build", bench="step_short", netlists=case)
+    assert printed["step_cu_uv"] == pytest.approx(2 * capacitor_step_uv(), rel=TOLERANCE)
