@@ -30,9 +30,9 @@ let index = 0
 while index < 3
   alter vlevel dc = levels[index]
   tran 10n 18u
-  meas tran held_before find v(held) at=15.9u
-  meas tran held_after find v(held) at=18u
-  let steps[index] = (held_after - held_before) * 1e6
+  meas tran held_before_v find v(held) at=15.9u
+  meas tran held_after_v find v(held) at=18u
+  let steps[index] = (held_after_v - held_before_v) * 1e6
   let index = index + 1
 end
 let pedestal_low = steps[0]

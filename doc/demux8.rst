@@ -82,8 +82,11 @@ Benches
      - pedestal_uv, and the step at each level
      - BUS driven through 1 kOhm with 150 pF at 0.4, 1.65 and 2.9 V; channel 3 opens at 16 us and H3 is read 0.1 us before and 2 us after, against the bus level
    * - droop
-     - droop_uv_per_s
-     - the slope of a held node over a hold period with the bus 1 V above and 1 V below it
+     - droop_uv_per_s, droop_refresh_steps
+     - the slope of a held node over a hold period with the bus 1 V above and 1 V below it, and the larger slope times the refresh interval of eight channels (8 clock periods, 128 us) in DAC steps (dac_step of the bench parameters, 75.0 uV)
+   * - pedestal_stiff
+     - as pedestal
+     - the pedestal bench with BUS held by the level source itself, to compare with the bench's bus
 
 tests/test_demux.py runs both benches on an ideal demux8 (tests/cases/ideal_demux8) with a known injected charge, where the pedestal bench reads -1105.9 uV against -1106.7 uV calculated, and holds the predicted pedestal against the tt figures of the bench with a 25 % target.
 
@@ -114,23 +117,77 @@ Figures at schematic level
      - -8.38
      - 9.92
 
-Over 40 mismatch samples at tt (``luabias sim pedestal --limits signoff/demux8.limits.toml --corners tt --mc 40 --seed 1``) the pedestal has a mean of 9.19 uV, a sigma of 1.83 uV and a largest value of 12.73 uV. Without the dummies in any channel it reads 237.6, 220.4 and 281.8 uV at tt, ss_hot and ff_cold, and the charge model predicts 237.7 uV at tt for that case.
+Over 40 mismatch samples at tt (``luabias sim pedestal --limits signoff/demux8.limits.toml --corners tt --mc 40 --seed 1``) the pedestal has a mean of 9.19 uV, a sigma of 1.83 uV and a largest value of 12.73 uV. The predicted pedestal is within 3 % of the bench at tt, but 26 % and 36 % off at ss_hot at 0.4 V and 1.65 V, where the pedestal is only 2 to 4 uV.
 
-The predicted pedestal is within 3 % of the bench at tt, but 26 % and 36 % off at ss_hot at 0.4 V and 1.65 V, where the pedestal is only 2 to 4 uV.
+Without the dummies the switch charge is no longer cancelled, and the step changes sign across the output range, because the NMOS charge dominates at the low end and the PMOS charge at the high end. The charge model predicts 237.7 uV at tt at 2.9 V.
 
-The droop (``luabias sim droop --limits signoff/demux8.limits.toml --corners tt,ss_hot,ff_cold``) is 420, 671383 and 617 uV/s at tt, ss_hot and ff_cold. At ss_hot the held node rises by 0.67 V/s whether the bus is above or below it, so the leak is not through the switch. About 10 pA flows into the hold node, probably from the junctions of the PMOS diffusions to their n-well at VDD, which is about 86 uV over a refresh interval of 128 us. The droop row is a stretch row without a limit, but the figure matters for the refresh at 125 °C.
+.. list-table:: Pedestal without dummies (``luabias sim pedestal --limits signoff/demux8.limits.toml --corners tt,ss_hot,ff_cold`` on the netlist written with tests/faults/dummies_removed.patch applied)
+   :header-rows: 1
+
+   * - corner
+     - 0.4 V, uV
+     - 1.65 V, uV
+     - 2.9 V, uV
+   * - tt
+     - -143.5
+     - 0.05
+     - +237.6
+   * - ss_hot
+     - -105.3
+     - +26.1
+     - +220.4
+   * - ff_cold
+     - -169.0
+     - +3.5
+     - +281.8
+
+The bench's 1 kOhm and 150 pF on BUS hardly move these figures. With BUS held by the level source (bench pedestal_stiff) the steps agree within 0.1 uV with and without the dummies, at every level and corner. The 150 pF holds BUS during the gate edge as well as the source does.
+
+The droop (``luabias sim droop --limits signoff/demux8.limits.toml --corners tt,ss_hot,ff_cold``) is 420, 671383 and 617 uV/s at tt, ss_hot and ff_cold, or 0.0007, 1.15 and 0.0011 DAC steps over a refresh interval of 128 us. At ss_hot the held node rises by 0.67 V/s whether the bus is above or below it, so the leak is not through the switch. About 10 pA (15.4 pF times 0.67 V/s) flows into the hold node, probably from the drain junctions of the PMOS switch and dummy to their n-well at VDD. The droop row is a stretch row without a limit, but at 125 °C a held level moves by more than one step between two refreshes of eight channels. The pedestal bench reads H3 2 us after the switch opens, so at ss_hot its figure holds about 1.3 uV of droop (1.5 uV on the extracted netlist).
 
 Layout
 ------
 
-``luabias layout demux8`` draws the cell from its netlist with the kit's PCells. The eight channels sit side by side in one row, each in a cell about 146 um wide. A channel holds a row of NMOS devices inside its own p-tap ring on VSS, a row of PMOS devices inside its own n-tap ring on VDD, and its two hold plates beside each other above them. Each transistor row holds the inverter, the buffer and the switch with its dummy next to it. The channel's nets run to a Metal4 spine at its right, and VDD, VSS and BUS join the channels on Metal3 rails below them. Every port is labelled on Metal4 in the top cell. In the routing channel of each row, the hold net and BUS each lie between supply tracks, one of them a shield track with no pins. The first layout ran them side by side over about 140 um, which coupled S3 to BUS by 56 fF and G to H by 57 fF and raised the extracted pedestal to 117.5 uV at ff_cold. The reordered tracks couple S3 to BUS by 0.69 fF.
+``luabias layout demux8`` draws the cell from its netlist with the kit's PCells. The eight channels sit side by side in one row, each in a cell about 146 um wide. A channel holds a row of NMOS devices inside its own p-tap ring on VSS, a row of PMOS devices inside its own n-tap ring on VDD, and its two hold plates beside each other above them. Each transistor row holds the inverter, the buffer and the switch with its dummy next to it. The channel's nets run to a Metal4 spine at its right, and VDD, VSS and BUS join the channels on Metal3 rails below them. Every port is labelled on Metal4 in the top cell. In the routing channel of each row, the hold net and BUS each lie between supply tracks, one of them a shield track with no pins. The first layout ran them side by side over about 140 um, which coupled S3 to BUS by 56 fF and G to H by 57 fF and raised the extracted pedestal to 117.5 uV at ff_cold.
+
+A device's gate stub runs down on Metal2 beside its first source or drain strip. H3 coupled about 0.95 fF to each of G3 and G3N, most of it where gate stubs ran beside strips on H. Each switch therefore has its BUS strip next to its gate stub. The dummies, whose strips are both on H, have their gate stub 1.2 um outside the active area instead of 0.6 um, and a shield stub on the row's supply (VSS for the NMOS, VDD for the PMOS) runs between the gate stub and the strip down to the supply's track. Of the remaining coupling most lies inside the devices.
+
+.. list-table:: Coupling of H3 after extraction (``signoff extract signoff/demux8.toml demux8``, ``luabias coupling demux8 --hold``)
+   :header-rows: 1
+
+   * - layout
+     - BUS, fF
+     - S3, fF
+     - G3, fF
+     - G3N, fF
+     - pedestal at tt, ss_hot, ff_cold, uV
+   * - gate stubs beside H (revision cec5f9f)
+     - 0.79
+     - 0.043
+     - 0.96
+     - 0.94
+     - 31.4, 21.9, 37.0
+   * - switches with BUS beside the gate stub
+     - 0.82
+     - 0.043
+     - 0.65
+     - 0.67
+     - 18.4, 11.4, 22.4
+   * - and dummies with a shield stub
+     - 0.83
+     - 0.043
+     - 0.26
+     - 0.29
+     - 14.3, 7.9, 17.5
+
+The pedestal figures are those of ``signoff sim signoff/demux8.toml pedestal --corner tt,ss_hot,ff_cold --samples 0`` on each drawing. Every channel extracts the same couplings to within 1 aF.
 
 ``luabias check demux8`` traces the wiring from the port labels. Every channel must have an NMOS and a PMOS dummy with source and drain on its hold node, gated by the other switch's gate net and half the switch's width to within 5 nm, and each row of devices must sit in a closed ring of the right tap type that encloses no other row. tests/test_check_demux8.py holds dummies 10 nm too wide and too narrow, a dummy on the switch's own gate, a missing dummy, and a deleted ring with an outer ring around the whole cell, each of which fails.
 
 Sign-off
 --------
 
-``signoff run signoff/demux8.toml`` runs DRC, LVS and extraction on demux8, the pedestal bench on the extracted netlist at the three corners and over 40 mismatch samples at tt, the droop bench, and the planted fault dummies_removed, which takes the dummies out of the template and draws the layout again.
+``signoff run signoff/demux8.toml`` runs DRC, LVS and extraction on demux8, the pedestal bench on the extracted netlist at the three corners and over 40 mismatch samples at tt, the droop bench, and two planted faults. dummies_removed takes the dummies out of the template and draws the layout again, and the pedestal row fails. hold_shield_removed draws channel 3 without its shield track, so that BUS runs beside H3. That copy stays clean in DRC, LVS and ``luabias check demux8``, and its pedestal rises by less than 1 uV, so it is caught by the hold coupling check. ``luabias coupling demux8 --hold`` reads the extracted netlist and fails when a hold node couples more than 2 fF to BUS or more than 0.5 fF to its own S, G or GN. The bound on the gate lines is tighter, because an edge on them after the switch opens lands on the hold capacitor whole, while BUS is held by its 150 pF. The shielded layout extracts 0.83 fF and at most 0.29 fF, the planted copy 56.2 fF from H3 to BUS, and the layout of revision cec5f9f 0.96 fF to G3. tests/test_coupling.py holds each bound with a case just past it.
 
 .. list-table:: demux8 after extraction (``signoff run signoff/demux8.toml``)
    :header-rows: 1
@@ -146,18 +203,28 @@ Sign-off
      - clean, 80 devices and 19 ports matched
    * - extracted wiring capacitance
      -
-     - 3990 fF
+     - 4001 fF
    * - pedestal at tt, ss_hot, ff_cold
      - at most 100 uV
-     - 31.4, 21.9 and 37.0 uV
+     - 14.3, 7.9 and 17.5 uV
    * - pedestal over 40 samples at tt
      - at most 100 uV
-     - 27.9 to 35.8 uV
-   * - droop at tt, ss_hot
+     - 9.5 to 19.7 uV
+   * - droop at tt, ss_hot, ff_cold
      - stretch, no limit
-     - 689.5 and 6.42e5 uV/s
+     - 700, 7.50e5 and 391 uV/s
+   * - droop over a refresh interval at tt, ss_hot, ff_cold
+     -
+     - 0.0012, 1.28 and 0.0007 steps
    * - pedestal with the dummies removed
      - must fail
-     - 150.4 to 196.1 uV
+     - 155.9 to 195.4 uV
+   * - hold coupling with the shield track removed
+     - must fail
+     - 56.2 fF from H3 to BUS
 
-The layout adds about 23 uV to the schematic's pedestal at tt, mostly through the remaining 0.69 fF from S3 to BUS. The transistor rows start at the left of their channel, so their tracks run about 140 um to the spine; rows placed next to the spine would shorten them.
+These figures are from ``signoff run signoff/demux8.toml`` (SIGNOFF PASS) on the drawing with the shield stubs. The extracted pedestal lies 6.1, 1.9 and 7.5 uV above the schematic's at tt, ss_hot and ff_cold. The extracted steps at 0.4, 1.65 and 2.9 V are -14.3, -7.4 and -7.9 uV at tt, -7.9, -3.3 and -7.1 uV at ss_hot and -17.5, -9.5 and -9.3 uV at ff_cold.
+
+The droop at ss_hot rose from 6.42e5 to 7.50e5 uV/s with the redrawn strips, though no diffusion changed. Magic gives the whole source and drain area of the hold net (1.57 um2) to one device, which was the NMOS dummy before and is the PMOS dummy now, so more of it is modelled as p+ junction in the n-well. This is the likely cause and was not traced further.
+
+The transistor rows start at the left of their channel, so their tracks run about 140 um to the spine; rows placed next to the spine would shorten them.

@@ -216,3 +216,61 @@ These were found while the integrator was drawn and extracted.
      - The CI run of revision c8297b1 did not land, because it ran past CI's 120 minutes. The one of revision fd16e1e took 131 minutes, 43 step runs of 13 to 22 minutes and a faults stage of 30 minutes that reran the whole step bench under cf_halved.
      - The step bench runs on KLU (13 % less CPU, the same figures within 0.05 %). cf_halved is judged on step_cu_short, a bench of three and a half cycles that reads the code 1 step within 0.04 % of the step bench.
      - The clean-clone run of .ci/run (Run time in the integrator manual); tests/test_step_precision.py holds the short bench to the ideal integrator and to twice the step with Cf halved.
+
+Findings of the review of the amplifier and demux8
+--------------------------------------------------
+
+The tool was tried as a new user would, the demux8 pedestal was simulated a second time with a deck of its own, and the layouts were given random faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - D1
+     - The extracted pedestal read 31.4, 21.9 and 37.0 uV against 8.2, 6.0 and 9.9 uV on the schematic. The manual blamed 0.69 fF from S3 to BUS, but with an ideal bus the second deck reproduced 30.3 uV at tt, and returned the schematic's 10 uV once 0.043 fF from H3 to S3 and about 0.95 fF from H3 to each of G3 and G3N were removed.
+     - Each switch has its BUS strip beside its gate stub, and each dummy a shield stub on its row's supply between its gate stub and its strip on H. H3 couples 0.26 fF to G3 and 0.29 fF to G3N, and the extracted pedestal reads 14.3, 7.9 and 17.5 uV, at most 7.5 uV above the schematic's (reference manual, Demultiplexer, Layout).
+     - The pedestal rows on the extracted demux8 at three corners and over 40 samples in signoff/demux8.toml, and the hold coupling check in its fault hold_shield_removed. The bound of 15 uV over the schematic is not a row of its own, and the figures above come from one signoff run.
+   * - D2
+     - The manual gave the no-dummy pedestal only as its largest value, did not say what the bench's bus does to it, and left out the droop inside the 2 us read-out.
+     - The manual gives the step at every level and corner without dummies (-143.5, 0.05 and +237.6 uV at tt), compares the bench's bus with a stiff one (bench pedestal_stiff), and gives the read-out droop at ss_hot (about 1.3 uV). The review's figure of about 30 % for the 2.9 V step with the bench's 1 kOhm and 150 pF was not reproduced: the stiff bus moves it by less than 0.1 uV.
+     - tests/test_demux.py runs pedestal_stiff on the ideal demux8 against the injected charge. The no-dummy figures are from ``luabias sim`` on a netlist with tests/faults/dummies_removed.patch applied, which no test repeats.
+   * - D3
+     - The droop was given in uV/s only, so the move of a held level between refreshes had to be worked out by hand.
+     - The droop bench prints droop_refresh_steps, the droop times the refresh interval of eight channels (128 us) over dac_step of the bench parameters. At ss_hot it reads 1.15 steps on the schematic and 1.28 extracted.
+     - tests/test_demux.py holds droop_refresh_steps on the ideal demux8 to the hand calculation within 1 %, and tests/test_sizing.py the dac_step parameter.
+   * - D4
+     - A channel drawn with BUS beside H and no shield track between them stays clean in DRC, LVS and ``luabias check demux8``, and its extracted pedestal rises by less than 1 uV, so nothing caught it.
+     - ``luabias coupling demux8 --hold`` reads the extracted netlist and fails when a hold node couples more than 2 fF to BUS or more than 0.5 fF to its own S, G or GN. The shielded layout reads at most 0.83 and 0.29 fF, the planted channel 56.2 fF to BUS.
+     - The fault hold_shield_removed (tests/faults/hold_shield_removed.patch on a copy of the layout generator) in signoff/demux8.toml, and the hold cases of tests/test_coupling.py: each bound and just past it, the largest coupling named in both orders, a missing gate line, a garbled value.
+   * - V1
+     - ``luabias sim`` printed bare numbers, with neither units nor the corner's conditions nor the limits they are held to.
+     - Every figure is printed with its unit (from the limits row that names it, else from the end of its name, else shown as unknown), each corner with its process, VDD and temperature, the deck's title, and beside a figure that a row names that row's limit as written. One line says that the verdict is signoff's. results.json holds the same.
+     - tests/test_sim.py: test_limits_beside_figures (min and max rows), test_mismatch_table_keeps_units_and_limits, test_unit_from_name, test_row_limit_as_written, test_garbled_row.
+   * - V2
+     - A run of hours printed nothing until it ended.
+     - ``luabias size`` and ``luabias sim`` print a line on standard error when each probe run, gm/ID sweep, corner and sample starts or ends, with its count (sample 12 of 40).
+     - tests/test_sim.py: test_progress_of_each_corner_and_sample, test_progress_of_a_failed_corner, test_samples_reported_while_ngspice_runs; tests/test_sizing.py: test_probe_corners_one_at_a_time.
+   * - V3
+     - ``luabias sim pedestal`` without ``--limits`` ran at the integrator's corners and replaced the earlier results.json.
+     - Without ``--limits`` the limits file under signoff/ that covers the cell of the bench's xdut instance is taken. A limits file that does not cover it is refused by name before anything is removed.
+     - tests/test_sim.py: test_limits_of_the_benchs_cell, test_limits_file_of_another_cell_is_refused, test_cell_in_no_limits_file, test_cell_in_two_limits_files, test_bench_without_a_cell_needs_limits, each with results.json kept.
+   * - V4
+     - An unknown bench named only the missing file, ``--seed abc`` ended in argparse's usage text with exit code 2, and a spec without [amplifier] failed without naming the table.
+     - An unknown bench lists the known ones, every whole-number option gets a one-line error and exit code 1, and a missing table is named.
+     - tests/test_sim.py: test_refused_before_anything_is_written; tests/test_spec.py: test_missing_amplifier_table, test_amplifier_not_a_table.
+   * - V5
+     - The number of ngspice runs at once could not be set, and the README gave no run time.
+     - ``luabias size`` and ``luabias sim`` take ``--jobs N`` (default: the cores). The README gives the run times of ``make`` and ``make test`` on 8 and 2 cores and says that the tests run ngspice.
+     - tests/test_sim.py: test_jobs_default_to_the_cores and the refused values; tests/test_sizing.py: test_jobs_refused_before_sizing, test_demux_probe_jobs, test_gmid_sweeps_jobs. The run times are from one run each, not from a test.
+   * - V6
+     - The README used ``luabias`` without saying that it lives in .venv/bin, did not say which cells ``make`` checks, and gave no way to run one bench or find the pending list.
+     - The README says so, and that bias and clockgen have no layout check of their own.
+     - Not tested.
+   * - V7
+     - luabias/checks.py imported the demux8 and ota checks, which imported it back.
+     - luabias/checks/ is a package with a module a cell and one of shared helpers, which imports none of them.
+     - tests/test_checks.py: test_check_modules_import_in_any_order runs each module first in a fresh interpreter.

@@ -1,10 +1,12 @@
 import argparse
+import os
 import subprocess
 import sys
 from pathlib import Path
 
 from luabias.errors import LuabiasError
-from luabias.sim import DEFAULT_LIMITS, DEFAULT_SEED
+from luabias.progress import whole
+from luabias.sim import DEFAULT_SEED, DUT, LIMITS_FOLDER
 
 CELLS = ("cdac", "ota", "bias", "demux8", "clockgen", "integrator")
 
@@ -14,7 +16,7 @@ CHECKED = ("cdac", "ota", "demux8", "integrator")
 
 def command_size(args):
     from luabias.size import size
-    size(args.spec, build=args.build)
+    size(args.spec, build=args.build, jobs=whole(args.jobs))
 
 
 def command_netlist(args):
@@ -51,9 +53,10 @@ def command_sim(args):
     from luabias.sim import simulate
     simulate(
         args.bench,
+        jobs=whole(args.jobs),
         corners=args.corners,
-        mc=args.mc,
-        seed=args.seed,
+        mc=whole(args.mc),
+        seed=whole(args.seed),
         limits=args.limits,
         benches=args.benches,
         netlists=args.netlists,
@@ -62,8 +65,11 @@ def command_sim(args):
 
 
 def command_coupling(args):
-    from luabias.coupling import report
-    text, target = report(args.cell, args.nets, top=args.top, netlist=args.netlist, build=args.build)
+    from luabias.coupling import hold_check, report
+    if args.hold:
+        hold_check(args.cell, netlist=args.netlist, build=args.build)
+        return
+    text, target = report(args.cell, args.nets, top=whole(args.top), netlist=args.netlist, build=args.build)
     print(text, end="")
     print(f"wrote {target}")
 
@@ -72,13 +78,22 @@ def command_pending(args):
     raise LuabiasError(f"'luabias {args.command}' is not built yet; signoff/pending lists it")
 
 
+JOBS_HELP = f"most ngspice runs at once (default: {os.cpu_count() or 1}, the cores of this machine)"
+
+
 def parser():
     top = argparse.ArgumentParser(prog="luabias", description="size, draw and sign off the bias DAC")
     commands = top.add_subparsers(dest="command", required=True)
 
-    size = commands.add_parser("size", help="size the devices and write sizes.json and netlists")
+    size = commands.add_parser(
+        "size",
+        help="size the devices and write sizes.json and netlists",
+        description="Size the devices and write sizes.json and the netlists. A progress line goes to standard "
+        "error when each probe run at a corner and each gm/ID sweep starts and ends.",
+    )
     size.add_argument("spec")
     size.add_argument("--build", default="build")
+    size.add_argument("--jobs", help=JOBS_HELP)
     size.set_defaults(run=command_size)
 
     netlist = commands.add_parser("netlist", help="write the netlists again from sizes.json, without sizing")
@@ -100,22 +115,38 @@ def parser():
     signoff.add_argument("config", choices=("integrator", "demux8"))
     signoff.set_defaults(run=command_signoff)
 
-    sim = commands.add_parser("sim", help="run a bench at corners, with mismatch samples")
+    sim = commands.add_parser(
+        "sim",
+        help="run a bench at corners, with mismatch samples",
+        description="Run a bench at the corners of a limits file and print every figure with its unit, beside "
+        "the limit of each row of the limits file that names it. The verdict is left to luabias signoff. "
+        "A progress line goes to standard error when each corner starts and ends and when each mismatch "
+        "sample ends.",
+    )
     sim.add_argument("bench", help="the deck benches/BENCH.sp")
     sim.add_argument("--corners", help="corner names or processes, comma-separated (default: every corner)")
-    sim.add_argument("--mc", type=int, default=0, help="mismatch samples per corner (0: nominal)")
-    sim.add_argument("--seed", type=int, default=DEFAULT_SEED)
-    sim.add_argument("--limits", default=DEFAULT_LIMITS)
+    sim.add_argument("--mc", default="0", help="mismatch samples per corner (0: nominal)")
+    sim.add_argument("--seed", default=str(DEFAULT_SEED))
+    sim.add_argument(
+        "--limits",
+        help=f"the limits file of the corners and rows. By default it is picked from {LIMITS_FOLDER}/*.limits.toml "
+        f"by the cell of the bench's {DUT} instance. A limits file covers the cells of its [[spec]] rows and the "
+        f"[library] cells of each sign-off configuration in its own folder that includes it, directly or through "
+        f"another. A bench whose cell it does not cover is refused.",
+    )
     sim.add_argument("--benches", default="benches")
     sim.add_argument("--netlists", default="build/netlist")
     sim.add_argument("--build", default="build")
+    sim.add_argument("--jobs", help=JOBS_HELP)
     sim.set_defaults(run=command_sim)
 
     coupling = commands.add_parser("coupling", help="capacitance from probed nets to switching nets, extracted")
     coupling.add_argument("cell")
     coupling.add_argument("--netlist", help="the extracted netlist (default: build/extracted/CELL.spice)")
     coupling.add_argument("--nets", default="SUM,OUT", help="probed nets, comma-separated")
-    coupling.add_argument("--top", type=int, default=5, help="largest switching couplings listed for each net")
+    coupling.add_argument("--top", default="5", help="largest switching couplings listed for each net")
+    coupling.add_argument("--hold", action="store_true",
+                          help="demux8: check each hold node's coupling to BUS and to its own S, G and GN")
     coupling.add_argument("--build", default="build")
     coupling.set_defaults(run=command_coupling)
 

@@ -140,6 +140,52 @@ def coupling(netlist, net):
     return Coupling(netlist.names[key], ground, switching, len(quiet), sum(quiet))
 
 
+# demux8 hold nodes: a gate line's edge after the switch opens lands on the 14 pF whole, so the gate lines
+# get a tighter bound than BUS, which moves only by the charge that the bus capacitance absorbs
+HOLD_CHANNELS = 8
+HOLD_BUS_MAX_FF = 2.0
+HOLD_GATE_MAX_FF = 0.5
+
+
+def hold_lines(k):
+    return [("BUS", "BUS", HOLD_BUS_MAX_FF), ("S", f"S{k}", HOLD_GATE_MAX_FF), ("G", f"G{k}", HOLD_GATE_MAX_FF),
+            ("GN", f"G{k}N", HOLD_GATE_MAX_FF)]
+
+
+def between(netlist, first, second):
+    for net in (first, second):
+        if net.upper() not in netlist.names:
+            raise LuabiasError(f"{net} is not in {netlist.path}" if not netlist.mentions(net)
+                               else f"{net} has no capacitor in {netlist.path}")
+    return netlist.capacitors.get(tuple(sorted((first.upper(), second.upper()))), 0.0)
+
+
+def hold_report(netlist, channels=HOLD_CHANNELS):
+    """Coupling of each hold node to BUS and to its own gate lines, and the pairs over their bound."""
+    heading = ["node"] + [f"{kind} fF" for kind, _, _ in hold_lines(0)]
+    rows, excess, worst = [], [], {}
+    for k in range(channels):
+        hold = f"H{k}"
+        row = [hold]
+        for kind, net, bound in hold_lines(k):
+            farads = between(netlist, hold, net)
+            row.append(f"{farads * 1e15:.3f}")
+            if kind not in worst or farads > worst[kind][1]:
+                worst[kind] = (hold, farads, net)
+            if farads * 1e15 > bound:
+                excess.append(f"{hold} couples {farads * 1e15:.3f} fF to {net}, more than {bound:g} fF")
+        rows.append(row)
+
+    widths = [max(len(row[column]) for row in [heading] + rows) for column in range(len(heading))]
+    lines = [f"hold coupling in {netlist.path}, at most {HOLD_BUS_MAX_FF:g} fF to BUS and "
+             f"{HOLD_GATE_MAX_FF:g} fF to each of S, G and GN"]
+    for row in [heading] + rows:
+        lines.append("  ".join([row[0].ljust(widths[0])] + [cell.rjust(width) for cell, width in zip(row[1:], widths[1:])]))
+    lines.append("largest: " + ", ".join(f"{hold} to {net} {farads * 1e15:.3f} fF"
+                                         for hold, farads, net in worst.values()))
+    return "\n".join(lines) + "\n", excess
+
+
 def feedback_pf(sizes_file):
     """Cf of the integrator at the typical corner, from sizes.json."""
     sizes = read_table(sizes_file, "JSON", " (run luabias size first)")
@@ -183,9 +229,26 @@ def table(result, top, cf_pf):
     return lines
 
 
+def hold_check(cell, netlist=None, build="build"):
+    """Print the hold coupling of demux8 and fail when a pair is over its bound."""
+    if cell != "demux8":
+        raise LuabiasError(f"--hold reads the hold nodes of demux8, not of {cell}")
+    target = Path(build) / "coupling" / f"{cell}_hold.txt"
+    target.unlink(missing_ok=True)
+    path = Path(netlist) if netlist else Path(build) / "extracted" / f"{cell}.spice"
+    text, excess = hold_report(read_netlist(path))
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text + ("".join(f"over: {line}\n" for line in excess) or "pass\n"))
+    print(text, end="")
+    print(f"wrote {target}")
+    if excess:
+        raise LuabiasError("; ".join(excess))
+    print(f"{cell} hold coupling: pass")
+
+
 def report(cell, nets, top=5, netlist=None, build="build"):
-    if top < 1:
-        raise LuabiasError(f"--top must be at least 1, not {top}")
+    if isinstance(top, bool) or not isinstance(top, int) or top < 1:
+        raise LuabiasError(f"--top must be a whole number of at least 1, not {top}")
     if not re.fullmatch(r"[A-Za-z0-9_]+", cell):
         raise LuabiasError(f"'{cell}' is not a cell name")
     probed = [net.strip() for net in nets.split(",") if net.strip()]

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import threading
+import time
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -14,7 +15,9 @@ from scipy.optimize import brentq
 
 from luabias import kit as kits
 from luabias import ngspice
+from luabias import progress
 from luabias.errors import LuabiasError
+from luabias.progress import duration, say
 
 KIT = kits.KIT
 
@@ -487,12 +490,17 @@ def tables(corners, grid, build="build", kit=KIT, workers=None):
 
     def work(job):
         device, corner, folder, path, key = job
+        where = f"gm/ID sweep {pending.index(job) + 1} of {len(pending)}, {device} at {corner.name}"
+        started = time.monotonic()
+        say(f"{where}: started")
         table = sweep(device, corner, grid, folder / f"{device}_{corner.name}", kit)
         save(table, path, key)
+        say(f"{where}: done in {duration(time.monotonic() - started)}")
         return table
 
+    say(f"gm/ID tables: {len(pending)} to sweep, {len(found)} read from the cache in {Path(build) / 'gmid'}")
     if pending:
-        count = max(1, min(workers or os.cpu_count() or 1, len(pending)))
+        count = max(1, min(progress.workers(workers), len(pending)))
         with ThreadPoolExecutor(max_workers=count) as pool:
             for job, table in zip(pending, pool.map(work, pending)):
                 found[(job[0], job[1].name)] = table

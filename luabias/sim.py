@@ -16,9 +16,9 @@ from luabias import kit as kits
 from luabias import ngspice
 from luabias.errors import LuabiasError
 from luabias.files import read_table
+from luabias.progress import duration, say, workers
 
 DEFAULT_SEED = 11
-DEFAULT_LIMITS = "signoff/integrator.limits.toml"
 MAX_SAMPLES = 1000
 MAX_SEED = 2**31 - 1
 
@@ -28,6 +28,50 @@ SAMPLE_TIMEOUT_S = 4 * 3600
 MARKER = "luabias_sample"
 DECK = "run.sp"
 LOG = "run.log"
+
+# the log is read this often while ngspice runs, for the progress lines
+POLL_S = 0.25
+
+# a corner that has printed no progress line for this long says that it still runs
+HEARTBEAT_S = 600
+
+# without --limits, the limits file is picked from this folder by the cell of the bench's xdut instance
+DEFAULT_LIMITS = None
+LIMITS_FOLDER = "signoff"
+DUT = "xdut"
+
+VERDICT = "no pass or fail is given here; luabias signoff judges the rows of the limits file"
+
+# unit of a figure that no row of the limits file names, from the end of its name
+UNIT_SUFFIXES = (
+    ("_uv_per_s", "uV/s"),
+    ("_uvrms", "uVrms"),
+    ("_uv", "uV"),
+    ("_mv", "mV"),
+    ("_s_per_v", "s/V"),
+    ("_v", "V"),
+    ("_ps", "ps"),
+    ("_ns", "ns"),
+    ("_us", "us"),
+    ("_ms", "ms"),
+    ("_na", "nA"),
+    ("_ua", "uA"),
+    ("_ma", "mA"),
+    ("_ff", "fF"),
+    ("_pf", "pF"),
+    ("_ohm", "Ohm"),
+    ("_kohm", "kOhm"),
+    ("_hz", "Hz"),
+    ("_khz", "kHz"),
+    ("_mhz", "MHz"),
+    ("_db", "dB"),
+    ("_deg", "deg"),
+    ("_um", "um"),
+    ("_um2", "um2"),
+    ("_pct", "%"),
+    ("_steps", "steps"),
+)
+UNKNOWN_UNIT = "unknown"
 
 NAME = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_.-]*")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -59,6 +103,56 @@ class Bench:
     defined: frozenset
     cells: tuple
     params: frozenset
+    cell: str = None
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bench: str
+    figure: str
+    low: object
+    high: object
+    unit: str
+    cell: str
+    stretch: bool
+    at: dict
+    samples: object
+    statistic: object
+
+    def limit(self):
+        """The row's limit as its file writes it, with the row's name and conditions."""
+        given = (("min", self.low), ("max", self.high))
+        bounds = [f"{key} {written(value)}" for key, value in given if value is not None]
+        text = "no limit"
+        if bounds:
+            text = ", ".join(bounds) + (f" {self.unit}" if self.unit else "")
+        notes = [self.name]
+        if self.stretch:
+            notes.append("stretch")
+        notes += [f"at {key} = {written(value)}" for key, value in self.at.items()]
+        if self.statistic and self.samples:
+            notes.append(f"{self.statistic} of {self.samples} samples")
+        elif self.statistic:
+            notes.append(self.statistic)
+        elif self.samples:
+            notes.append(f"{self.samples} samples")
+        return f"{text} ({', '.join(notes)})"
+
+    def entry(self):
+        return {
+            "name": self.name,
+            "figure": f"{self.bench}.{self.figure}",
+            "min": self.low,
+            "max": self.high,
+            "unit": self.unit,
+            "cell": self.cell,
+            "stretch": self.stretch,
+            "at": self.at,
+            "samples": self.samples,
+            "statistic": self.statistic,
+            "shown": self.limit(),
+        }
 
 
 @dataclass(frozen=True)
@@ -79,6 +173,7 @@ class Plan:
     limits: Path
     build: Path
     command: str
+    rows: tuple = ()
 
     @property
     def samples(self):
@@ -125,8 +220,8 @@ def instance_cell(text):
 
 
 def scan(lines, where, first=1):
-    """Subcircuits defined and instantiated, and .param names, with model lines refused."""
-    defined, cells, params = set(), [], set()
+    """Subcircuits defined and instantiated, .param names and the cell of xdut, with model lines refused."""
+    defined, cells, params, dut = set(), [], set(), None
     for number, text in logical_lines(lines, first):
         word = first_word(text)
         if word in MODEL_DIRECTIVES:
@@ -145,7 +240,9 @@ def scan(lines, where, first=1):
                 raise LuabiasError(f"{where}:{number}: cannot read the subcircuit of {text.split()[0]}")
             if cell not in cells:
                 cells.append(cell)
-    return defined, cells, params
+            if word == DUT:
+                dut = cell
+    return defined, cells, params, dut
 
 
 def included(lines, path, first=1, parents=()):
@@ -180,7 +277,10 @@ def read_bench(name, benches):
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
-        raise LuabiasError(f"no bench {path}") from None
+        known = sorted(other.stem for other in Path(benches).glob("*.sp"))
+        if not known:
+            raise LuabiasError(f"no bench {path}, and {benches} holds no bench") from None
+        raise LuabiasError(f"no bench {path}; {benches} has {', '.join(known)}") from None
     except (OSError, UnicodeDecodeError) as problem:
         raise LuabiasError(f"cannot read {path}: {problem}") from None
     if not lines or not lines[0].strip():
@@ -208,7 +308,7 @@ def read_bench(name, benches):
     if control is None:
         raise LuabiasError(f"{path}: no .control section, so the bench prints no figure")
 
-    defined, cells, params = scan(body, path, first=2)
+    defined, cells, params, dut = scan(body, path, first=2)
     if "vdd" in params:
         raise LuabiasError(f"{path}: .param vdd is not allowed, because the corner supplies vdd")
     for _, text in logical_lines(control):
@@ -226,6 +326,7 @@ def read_bench(name, benches):
         defined=frozenset(defined),
         cells=tuple(cell for cell in cells if cell not in defined),
         params=frozenset(params),
+        cell=dut,
     )
 
 
@@ -234,7 +335,7 @@ def read_netlist(path, cell):
         lines = path.read_text().splitlines()
     except (OSError, UnicodeDecodeError) as problem:
         raise LuabiasError(f"cannot read {path}: {problem}") from None
-    defined, cells, _ = scan(lines, path)
+    defined, cells, _, _ = scan(lines, path)
     if cell not in defined:
         raise LuabiasError(f"{path} has no .subckt {cell}")
     return Netlist(path=path, defined=frozenset(defined), cells=tuple(c for c in cells if c not in defined))
@@ -341,6 +442,148 @@ def pick_corners(text, corners, limits):
     return tuple(chosen)
 
 
+# limits files
+
+def written(value):
+    """A number of a TOML file as it was most likely written."""
+    if isinstance(value, float) and float(f"{value:g}") == value:
+        return f"{value:g}"
+    return str(value)
+
+
+def limit_rows(limits):
+    """The [[spec]] rows of a limits file."""
+    table = read_table(limits, "TOML")
+    entries = table.get("spec", [])
+    if not isinstance(entries, list):
+        raise LuabiasError(f"{limits}: spec must be an array of [[spec]] tables")
+    rows = []
+    for index, entry in enumerate(entries, start=1):
+        where = f"{limits}: [[spec]] {entry.get('name', index) if isinstance(entry, dict) else index}"
+        if not isinstance(entry, dict):
+            raise LuabiasError(f"{where}: not a table")
+        figure = entry.get("figure")
+        if not isinstance(figure, str) or not re.fullmatch(r"[A-Za-z0-9_][A-Za-z0-9_.-]*\.[A-Za-z_]\w*", figure):
+            raise LuabiasError(f"{where}: figure must be BENCH.NAME, not {figure!r}")
+        for key in ("min", "max"):
+            value = entry.get(key)
+            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
+                raise LuabiasError(f"{where}: {key} must be a number, not {value!r}")
+        for key in ("name", "unit", "cell", "statistic"):
+            if key in entry and not isinstance(entry[key], str):
+                raise LuabiasError(f"{where}: {key} must be a string, not {entry[key]!r}")
+        at = entry.get("at", {})
+        if not isinstance(at, dict):
+            raise LuabiasError(f"{where}: at must be a table")
+        bench, name = figure.rsplit(".", 1)
+        rows.append(Row(
+            name=entry.get("name", figure),
+            bench=bench,
+            figure=name.lower(),
+            low=entry.get("min"),
+            high=entry.get("max"),
+            unit=entry.get("unit"),
+            cell=entry["cell"].lower() if "cell" in entry else None,
+            stretch=entry.get("stretch") is True,
+            at=at,
+            samples=entry.get("samples"),
+            statistic=entry.get("statistic"),
+        ))
+    return rows
+
+
+def configuration(path, parents=()):
+    """A sign-off configuration and every file that it reads through include, itself first."""
+    resolved = path.resolve()
+    if resolved in parents:
+        raise LuabiasError(f"{path} includes itself")
+    table = read_table(path, "TOML")
+    given = table.get("include", [])
+    names = [given] if isinstance(given, str) else given
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise LuabiasError(f"{path}: include must be a file name or a list of them")
+    files = [resolved]
+
+    # signoff reads an include from the working folder; a configuration's own folder is tried next
+    for name in names:
+        target = Path(name)
+        if not target.is_absolute() and not target.is_file():
+            target = path.parent / name
+        if not target.is_file():
+            raise LuabiasError(f"{path}: include {name} names no file")
+        files += configuration(target, (*parents, resolved))[1]
+    return table, files
+
+
+def covered_cells(limits):
+    """The cells of the rows of a limits file, and the [library] cells of the configurations beside it that
+    include it, directly or through another."""
+    limits = Path(limits)
+    cells = {row.cell for row in limit_rows(limits) if row.cell}
+    for path in sorted(limits.parent.glob("*.toml")):
+        if path.name.endswith(".limits.toml"):
+            continue
+        table, files = configuration(path)
+        if limits.resolve() not in files:
+            continue
+        library = table.get("library", {})
+        given = library.get("cells", []) if isinstance(library, dict) else None
+        if not isinstance(given, list) or not all(isinstance(cell, str) for cell in given):
+            raise LuabiasError(f"{path}: [library] cells must be a list of cell names")
+        cells.update(cell.lower() for cell in given)
+    return cells
+
+
+def listed(paths):
+    names = [str(path) for path in paths]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def pick_limits(bench, folder=LIMITS_FOLDER):
+    """The one limits file in folder that covers the cell of the bench."""
+    folder = Path(folder)
+    if bench.cell is None:
+        raise LuabiasError(
+            f"{bench.path} has no {DUT} instance, so it names no cell to pick a limits file by; give --limits"
+        )
+    files = sorted(folder.glob("*.limits.toml"))
+    if not files:
+        raise LuabiasError(f"{folder} holds no *.limits.toml to pick from; give --limits")
+    covering = [path for path in files if bench.cell in covered_cells(path)]
+    if not covering:
+        raise LuabiasError(
+            f"bench {bench.name} tests cell {bench.cell}, which none of {listed(files)} covers; give --limits"
+        )
+    if len(covering) > 1:
+        raise LuabiasError(
+            f"bench {bench.name} tests cell {bench.cell}, which {listed(covering)} each cover; "
+            "give --limits with one of them"
+        )
+    return covering[0]
+
+
+def check_covered(bench, limits):
+    if bench.cell is None:
+        return
+    cells = covered_cells(limits)
+    if bench.cell not in cells:
+        raise LuabiasError(
+            f"bench {bench.name} tests cell {bench.cell}, which {limits} does not cover "
+            f"(it covers {', '.join(sorted(cells)) or 'no cell'})"
+        )
+
+
+def figure_unit(name, rows):
+    """The unit of a figure and where it came from: a row that names it, or the end of its name."""
+    for row in rows:
+        if row.figure == name and row.unit:
+            return row.unit, "limits row"
+    for suffix, unit in UNIT_SUFFIXES:
+        if name.endswith(suffix):
+            return unit, "figure name"
+    return None, None
+
+
 def plan(
     bench,
     corners=None,
@@ -351,6 +594,7 @@ def plan(
     netlists="build/netlist",
     build="build",
     command=None,
+    limits_folder=LIMITS_FOLDER,
 ):
     """Check every input and return what to run; nothing is written here."""
     if isinstance(mc, bool) or not isinstance(mc, int) or not 0 <= mc <= MAX_SAMPLES:
@@ -366,7 +610,11 @@ def plan(
                     f"{read.path}: '{text}' parses the circuit again and draws new mismatch, so it cannot run with --mc"
                 )
 
+    if limits is None:
+        limits = pick_limits(read, limits_folder)
     limits = Path(limits)
+    check_covered(read, limits)
+    rows = tuple(row for row in limit_rows(limits) if row.bench.lower() == read.name.lower())
     known = kits.load_corners(limits)
     chosen = pick_corners(corners, known, limits)
     params = corner_params(limits)
@@ -396,6 +644,7 @@ def plan(
         limits=limits,
         build=Path(build),
         command=command,
+        rows=rows,
     )
 
 
@@ -428,33 +677,79 @@ def compose(plan, corner):
     return "\n".join(netlist_lines(plan, corner) + control_lines(plan) + [".end"]) + "\n"
 
 
-def run_ngspice(text, folder, seed, timeout, variables, program):
-    """Run one deck in a fresh folder; return the exit status, the log and the console output."""
+class Markers:
+    """Follows the log while ngspice writes it and hands each sample marker to a callback."""
+
+    def __init__(self, path, callback):
+        self.path = path
+        self.callback = callback
+        self.offset = 0
+        self.rest = b""
+
+    def read(self):
+        if self.callback is None:
+            return
+        try:
+            with open(self.path, "rb") as stream:
+                stream.seek(self.offset)
+                data = stream.read()
+        except FileNotFoundError:
+            return
+        self.offset += len(data)
+        *lines, self.rest = (self.rest + data).split(b"\n")
+        for line in lines:
+            match = MARKER_LINE.match(line.decode(errors="replace"))
+            if match:
+                self.callback(int(match.group(1)))
+
+
+def run_ngspice(text, folder, seed, timeout, variables, program, progress=None):
+    """Run one deck in a fresh folder and return the exit status, the log and the console output.
+    progress, when given, is called with each sample's number as its marker reaches the log, and with None
+    each time the log is read."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kits.place_spiceinit(folder, extra=["set num_threads=1", f"set rndseed={seed}"])
     (folder / DECK).write_text(text)
+    log_path = folder / LOG
+    log_path.unlink(missing_ok=True)
 
     # -o keeps ngspice's output and its warnings in one file, in order, so each line falls into its sample
     try:
-        result = subprocess.run(
+        process = subprocess.Popen(
             [program, "-b", "-o", LOG, DECK],
             cwd=folder,
             env=variables,
-            capture_output=True,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.PIPE,
             text=True,
             errors="replace",
-            timeout=timeout,
             stdin=subprocess.DEVNULL,
         )
-    except subprocess.TimeoutExpired:
-        raise LuabiasError(f"ngspice did not finish within {timeout:g} s") from None
     except OSError as problem:
         raise LuabiasError(f"cannot start ngspice ({problem.strerror})") from None
 
-    log_path = folder / LOG
+    markers = Markers(log_path, progress)
+    deadline = time.monotonic() + timeout
+    try:
+        while True:
+            try:
+                stdout, stderr = process.communicate(timeout=max(0.0, min(POLL_S, deadline - time.monotonic())))
+                break
+            except subprocess.TimeoutExpired:
+                markers.read()
+                if progress:
+                    progress(None)
+                if time.monotonic() >= deadline:
+                    raise LuabiasError(f"ngspice did not finish within {timeout:g} s") from None
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.communicate()
+    markers.read()
+
     log = log_path.read_text(errors="replace") if log_path.is_file() else ""
-    return result.returncode, log, result.stdout + result.stderr
+    return process.returncode, log, stdout + stderr
 
 
 class SampleError(LuabiasError):
@@ -553,9 +848,38 @@ def summarize(results):
 
 
 def run_corner(plan, corner, text, timeout, variables, program):
+    count = f"corner {plan.corners.index(corner) + 1} of {len(plan.corners)}"
+    started = time.monotonic()
+    last = {"line": started, "sample": 0}
+
+    def sample_done(sample):
+        now = time.monotonic()
+        if sample is None and now - last["line"] >= HEARTBEAT_S:
+            done = f", {last['sample']} of {plan.samples} samples done" if plan.mismatch else ""
+            say(f"{corner.name} ({count}): running for {duration(now - started)}{done}")
+        elif sample is not None and plan.mismatch and sample <= plan.samples:
+            last["sample"] = sample
+            say(f"{corner.name}: sample {sample} of {plan.samples} done after {duration(now - started)}")
+        else:
+            return
+        last["line"] = now
+
+    say(f"{corner.name} ({count}): started" + (f", {plan.samples} samples" if plan.mismatch else ""))
+    try:
+        results = run_samples(plan, corner, text, timeout, variables, program, sample_done)
+    except LuabiasError:
+        say(f"{corner.name} ({count}): failed after {duration(time.monotonic() - started)}")
+        raise
+    say(f"{corner.name} ({count}): done in {duration(time.monotonic() - started)}")
+    return results
+
+
+def run_samples(plan, corner, text, timeout, variables, program, progress):
     where = f"corner {corner.name}"
     try:
-        status, log, console = run_ngspice(text, plan.folder(corner), plan.seed, timeout, variables, program)
+        status, log, console = run_ngspice(
+            text, plan.folder(corner), plan.seed, timeout, variables, program, progress
+        )
         return read_samples(status, log, console, plan.samples, plan.bench.title)
     except SampleError as error:
         if error.sample is not None and plan.mismatch:
@@ -573,33 +897,107 @@ def shown(figure):
     return f"{min(figure):.6g} to {max(figure):.6g} ({len(figure)} values)"
 
 
+def columns(rows):
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    return ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+
+
+def figure_facts(plan, names):
+    """Unit and limits rows of each figure, and the rows that name a figure the bench did not print."""
+    facts = {}
+    for name in names:
+        unit, source = figure_unit(name, plan.rows)
+        facts[name] = {
+            "unit": unit,
+            "unit_from": source,
+            "limits": [row for row in plan.rows if row.figure == name],
+        }
+    unprinted = [row for row in plan.rows if row.figure not in facts]
+    return facts, unprinted
+
+
+def corner_table(plan):
+    with_params = any(plan.params[corner.name] for corner in plan.corners)
+    rows = [["corner", "process", "vdd", "temp", "cap", "res"] + (["params"] if with_params else [])]
+    for corner in plan.corners:
+        row = [corner.name, corner.process, f"{corner.vdd:g} V", f"{corner.temp:g} C", corner.cap, corner.res]
+        if with_params:
+            row.append(" ".join(f"{key}={value}" for key, value in plan.params[corner.name].items()))
+        rows.append(row)
+    return columns(rows)
+
+
 def table(plan, results):
     names = list(results[plan.corners[0].name][0])
+    facts, unprinted = figure_facts(plan, names)
+    with_limits = any(fact["limits"] for fact in facts.values())
+
+    def unit(name):
+        return facts[name]["unit"] or UNKNOWN_UNIT
+
+    def limit(name):
+        return "; ".join(row.limit() for row in facts[name]["limits"])
+
     if plan.mismatch:
-        header = ["figure", "corner", "mean", "sigma", "min", "max"]
-        rows = []
+        rows = [["figure", "unit", "corner", "mean", "sigma", "min", "max"] + (["limit"] if with_limits else [])]
         for name in names:
-            for corner in plan.corners:
+            for index, corner in enumerate(plan.corners):
                 stats = summarize(results[corner.name])[name]
                 sigma = "-" if stats["sigma"] is None else f"{stats['sigma']:.6g}"
-                rows.append([name, corner.name, f"{stats['mean']:.6g}", sigma, f"{stats['min']:.6g}", f"{stats['max']:.6g}"])
+                row = [name, unit(name), corner.name, f"{stats['mean']:.6g}", sigma]
+                row += [f"{stats['min']:.6g}", f"{stats['max']:.6g}"]
+                rows.append(row + ([limit(name) if index == 0 else ""] if with_limits else []))
+        samples = f"{plan.samples} mismatch samples a corner, seed {plan.seed}"
     else:
-        header = ["figure"] + [corner.name for corner in plan.corners]
-        rows = [[name] + [shown(results[corner.name][0][name]) for corner in plan.corners] for name in names]
-    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
-    lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in [header] + rows]
-    return "\n".join(lines)
+        rows = [["figure", "unit"] + [corner.name for corner in plan.corners] + (["limit"] if with_limits else [])]
+        for name in names:
+            row = [name, unit(name)] + [shown(results[corner.name][0][name]) for corner in plan.corners]
+            rows.append(row + ([limit(name)] if with_limits else []))
+        samples = "nominal, without mismatch"
+
+    title = plan.bench.title.strip().lstrip("*").strip()
+    cell = plan.bench.cell or f"none, for the bench has no {DUT} instance"
+    lines = [
+        f"bench    {plan.bench.name} ({plan.bench.path})",
+        f"title    {title}",
+        f"cell     {cell}",
+        f"limits   {plan.limits}",
+        f"samples  {samples}",
+        "",
+        *corner_table(plan),
+        "",
+        *columns(rows),
+    ]
+    if not plan.rows:
+        lines.append(f"no row of {plan.limits} names a figure of bench {plan.bench.name}")
+    for row in unprinted:
+        lines.append(f"row {row.name} names {row.bench}.{row.figure}, which the bench did not print")
+    return "\n".join(lines + ["", VERDICT])
 
 
 def write_results(plan, results):
     path = plan.folder() / "results.json"
+    facts, unprinted = figure_facts(plan, list(results[plan.corners[0].name][0]))
     report = {
         "bench": plan.bench.name,
         "deck": str(plan.bench.path),
+        "title": plan.bench.title,
+        "cell": plan.bench.cell,
         "command": plan.command,
         "seed": plan.seed,
         "mc": plan.mc,
         "limits": str(plan.limits),
+        "verdict": VERDICT,
+        "condition_units": {"vdd": "V", "temp": "C"},
+        "figures": {
+            name: {
+                "unit": fact["unit"],
+                "unit_from": fact["unit_from"],
+                "limits": [row.entry() for row in fact["limits"]],
+            }
+            for name, fact in facts.items()
+        },
+        "rows_not_printed": [row.name for row in unprinted],
         "corners": {
             corner.name: {
                 "process": corner.process,
@@ -621,8 +1019,9 @@ def write_results(plan, results):
     return path
 
 
-def execute(plan, timeout=None, base_environment=None):
-    """Run every corner in parallel and write results.json when all of them succeeded."""
+def execute(plan, timeout=None, base_environment=None, jobs=None):
+    """Run the corners, at most jobs at once, and write results.json when all of them succeeded."""
+    count = min(workers(jobs), len(plan.corners))
     variables = ngspice.environment(base=base_environment)
     program = ngspice.executable(variables)
     decks = {corner.name: compose(plan, corner) for corner in plan.corners}
@@ -639,13 +1038,16 @@ def execute(plan, timeout=None, base_environment=None):
     except OSError as problem:
         raise LuabiasError(f"cannot clear {problem.filename}: {problem.strerror}") from None
 
-    with ThreadPoolExecutor(max_workers=len(plan.corners)) as pool:
-        jobs = {
+    each = f", {plan.samples} samples each" if plan.mismatch else ""
+    corners = f"{len(plan.corners)} corner" + ("s" if len(plan.corners) > 1 else "")
+    say(f"bench {plan.bench.name}: {corners}{each}, at most {count} at once")
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        runs = {
             corner.name: pool.submit(run_corner, plan, corner, decks[corner.name], timeout, variables, program)
             for corner in plan.corners
         }
         results, problems = {}, []
-        for name, job in jobs.items():
+        for name, job in runs.items():
             try:
                 results[name] = job.result()
             except LuabiasError as error:
@@ -663,10 +1065,11 @@ def execute(plan, timeout=None, base_environment=None):
         raise LuabiasError(f"cannot write {problem.filename}: {problem.strerror}") from None
 
 
-def simulate(bench, timeout=None, base_environment=None, **options):
+def simulate(bench, timeout=None, base_environment=None, jobs=None, **options):
     started = time.monotonic()
+    workers(jobs)
     checked = plan(bench, **options)
-    results, path = execute(checked, timeout, base_environment)
+    results, path = execute(checked, timeout, base_environment, jobs)
     print(table(checked, results))
     print(f"wrote {path} ({time.monotonic() - started:.1f} s)")
     return results

@@ -3,12 +3,14 @@ import math
 import re
 import os
 import tempfile
+import time
 from pathlib import Path
 
 from luabias import kit as kits
 from luabias.errors import LuabiasError
 from luabias import gmid
 from luabias.netlist import BRANCH_UNITS, write_cdac, write_cell
+from luabias.progress import duration, say, workers
 from luabias.sizing import amplifier, capacitors, demux, resistors, switches
 from luabias.sizing.probes import Bench, Probe
 from luabias.spec import load
@@ -323,15 +325,18 @@ def amplifier_table(amp, typical, limits):
     return lines
 
 
-def size_amplifier(spec, corners, sizes, build, runs, kit):
+def size_amplifier(spec, corners, sizes, build, runs, kit, jobs=None):
     typical = typical_corner(corners)
     grid = gmid.Grid.from_spec(spec)
-    tables = gmid.tables(corners, grid, build=Path(build), kit=kit)
+    tables = gmid.tables(corners, grid, build=Path(build), kit=kit, workers=jobs)
     width = spec["amplifier.rppd_w_um"]
     minimum = kits.tech_value("rppd_minW", kit) * 1e6
     if width < minimum * (1 - 1e-9):
         raise LuabiasError(f"{spec.path}: amplifier.rppd_w_um {width:g} is below the kit's rppd_minW {minimum:g} um")
+    started = time.monotonic()
+    say(f"rppd probe at {typical.name}: started")
     resistor = resistors.probe(typical, width, Path(runs) / "rppd", kit)
+    say(f"rppd probe at {typical.name}: done in {duration(time.monotonic() - started)}")
     resistor.update({"w_um": width, "min_l_um": kits.tech_value("rppd_minL", kit) * 1e6})
     cdac = {
         "cf_f": sizes["cf"]["c_pf"][typical.name] * 1e-12,
@@ -344,13 +349,13 @@ def size_amplifier(spec, corners, sizes, build, runs, kit):
     return result
 
 
-def size_demux(spec, corners, sizes, runs, kit, generator):
+def size_demux(spec, corners, sizes, runs, kit, generator, jobs=None):
     densities = (sizes["mim"]["area_f_per_um2"], sizes["mim"]["perimeter_f_per_um"])
     fingers = (
         max(kits.tech_value("nmosHV_minW", kit), kits.tech_value("pmosHV_minW", kit)) * 1e6,
         min(kits.tech_value("nmosHV_maxW", kit), kits.tech_value("pmosHV_maxW", kit)) * 1e6,
     )
-    probe = demux.Probe(corners, Path(runs) / "demux8", kit)
+    probe = demux.Probe(corners, Path(runs) / "demux8", kit, jobs)
     return demux.design(spec, corners, probe, densities, fingers, generator)
 
 
@@ -436,6 +441,7 @@ def bench_parameters(sizes, generator):
         "vref_level": f"{bench['vref_v']:g}",
         "clock_period": f"{bench['period_us']:g}u",
         "bus_load": f"{bench['load_pf']:g}p",
+        "dac_step": f"{bench['step_uv']:g}u",
     }
     lines = [
         "* bench parameters from the design inputs",
@@ -459,7 +465,8 @@ def write_text(text, path):
     path.write_text(text)
 
 
-def size(spec_path, build="build"):
+def size(spec_path, build="build", jobs=None):
+    workers(jobs)
     spec = load(spec_path)
     kit = spec["kit"]
     kits.root(kit)
@@ -469,16 +476,17 @@ def size(spec_path, build="build"):
     generator = f"luabias size {spec_path}"
 
     with tempfile.TemporaryDirectory(prefix="luabias-size-") as runs:
-        sizes = design(spec, corners, Bench(corners, runs, kit), kit, generator)
-        sizes["amplifier"] = size_amplifier(spec, corners, sizes, build, runs, kit)
+        sizes = design(spec, corners, Bench(corners, runs, kit, jobs), kit, generator)
+        sizes["amplifier"] = size_amplifier(spec, corners, sizes, build, runs, kit, jobs)
         sizes["reset"] = {"w_um": spec["reset.w_um"], "l_um": spec["reset.l_um"]}
         sizes["bench"] = {
             "vcm_v": round6(spec["supply.vcm"]),
             "vref_v": round6(spec.vref),
             "period_us": round6(1e6 / spec["clock.frequency_hz"]),
             "load_pf": round6(spec["bus.load_pf"]),
+            "step_uv": sizes["step_uv"][sizes["typical_corner"]],
         }
-        sizes["demux8"] = size_demux(spec, corners, sizes, runs, kit, generator)
+        sizes["demux8"] = size_demux(spec, corners, sizes, runs, kit, generator, jobs)
 
     text = table(sizes, enforced_limits(spec, kit))
     sizes_path, netlist_path = write(sizes, build, generator)

@@ -194,6 +194,11 @@ def load(path):
 
     values = {}
     for key, kind, rule in KEYS:
+        section = key.split(".")[0] if "." in key else None
+        if section and section not in table:
+            raise LuabiasError(f"{name}: no [{section}] table")
+        if section and not isinstance(table[section], dict):
+            raise LuabiasError(f"{name}: {section} must be a table, not {table[section]!r}")
         value, found = lookup(table, key)
         if not found:
             raise LuabiasError(f"{name}: missing key {key}")

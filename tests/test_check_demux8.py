@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from luabias.check_demux8 import check_demux8
+from luabias.checks.demux8 import check_demux8
 from luabias.errors import LuabiasError
 from luabias.layout import draw
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from luabias.check_integrator import FLIP_FAULT, check_integrator
-from luabias.check_ota import RING_FAULT
+from luabias.checks.integrator import FLIP_FAULT, check_integrator
+from luabias.checks.ota import RING_FAULT
 from luabias.errors import LuabiasError
 from synthetic_integrator import write_integrator
 from synthetic_ota import write_ota

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from luabias.check_ota import RING_FAULT, check_ota
+from luabias.checks.ota import RING_FAULT, check_ota
 from luabias.errors import LuabiasError
 from synthetic_ota import write_ota
 

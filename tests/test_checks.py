@@ -5,8 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from luabias.checks import (BRANCH_CELLS, CENTROID_TOLERANCE_UM, DUMMY_CELL, Unit, check_cell, check_centroid,
-                             check_dummy_ring, check_guard_rings, read_layout, top_cell, unit_positions)
+from luabias.checks import check_cell
+from luabias.checks.cdac import (BRANCH_CELLS, CENTROID_TOLERANCE_UM, DUMMY_CELL, Unit, check_centroid,
+                                 check_dummy_ring, check_guard_rings, unit_positions)
+from luabias.checks.common import read_layout, top_cell
 from luabias.errors import LuabiasError
 from synthetic_cdac import COLUMNS, ROWS, cell_at, write_cdac
 
@@ -156,3 +158,22 @@ def test_planted_fault_needs_its_target(tmp_path, script):
     run = subprocess.run([sys.executable, str(FAULTS / script)], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode != 0
     assert "cdac has no instance of" in run.stderr
+
+
+# package imports
+
+CHECK_MODULES = ["luabias.checks", "luabias.checks.common", "luabias.checks.cdac", "luabias.checks.ota",
+                 "luabias.checks.demux8", "luabias.checks.integrator"]
+
+
+@pytest.mark.parametrize("first", CHECK_MODULES)
+def test_check_modules_import_in_any_order(first):
+    order = [first] + [name for name in CHECK_MODULES if name != first]
+    script = "; ".join(f"import {name}" for name in order)
+    run = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+
+
+def test_unknown_cell_fails(tmp_path):
+    with pytest.raises(LuabiasError, match="no layout checks for cell 'nocell'"):
+        check_cell("nocell", tmp_path / "nocell.gds")

@@ -6,7 +6,8 @@ import klayout.db as db
 import pytest
 
 from luabias.cli import main
-from luabias.coupling import coupling, is_switching, read_netlist, report
+from luabias.coupling import (HOLD_BUS_MAX_FF, HOLD_GATE_MAX_FF, coupling, hold_report, is_switching, read_netlist,
+                              report)
 from luabias.errors import LuabiasError
 from luabias.kit import root
 
@@ -138,7 +139,7 @@ def test_failed_report_removes_the_older_one(tmp_path):
 
 
 def test_top_below_one_fails(tmp_path):
-    with pytest.raises(LuabiasError, match="--top must be at least 1"):
+    with pytest.raises(LuabiasError, match="--top must be a whole number of at least 1"):
         report("parallel", "SUM", top=0, netlist=CASES / "parallel.spice", build=build_with_sizes(tmp_path))
 
 
@@ -192,3 +193,87 @@ def test_bus_pair_matches_magic_sidewall(lower, upper):
         f"{lower}-{upper}: {length:.3f} um side by side at {spacing:.3f} um, {sidecap} aF/um over"
         f" ({spacing:.3f} {offset:+.3f}) um gives {hand_ff:.3f} fF by hand, {extracted_ff:.3f} fF extracted"
     )
+
+
+# hold coupling of demux8
+
+SHIELDED_FF = {"BUS": 0.825, "S": 0.043, "G": 0.26, "GN": 0.292}
+
+
+def hold_netlist(folder, changes=(), drop=()):
+    """An extracted demux8 with the shielded layout's couplings, changed as (channel, line, fF)."""
+    values = {(k, line): farads for k in range(8) for line, farads in SHIELDED_FF.items()}
+    values.update({(k, line): farads for k, line, farads in changes})
+    nets = {"BUS": lambda k: "BUS", "S": lambda k: f"S{k}", "G": lambda k: f"g{k}", "GN": lambda k: f"g{k}n"}
+    lines = ["* demux8 hold couplings", ".subckt demux8 VDD VSS BUS H0 H1 H2 H3 H4 H5 H6 H7"]
+    for (k, line), farads in values.items():
+        net = nets[line](k)
+        if net not in drop:
+            lines.append(f"Cw{len(lines)} H{k} {net} {farads}f")
+    for k in range(8):
+        lines.append(f"Cw{len(lines)} H{k} VSS 14p")
+        for net in (f"g{k}", f"g{k}n", f"S{k}"):
+            if net not in drop:
+                lines.append(f"Cw{len(lines)} {net} VSS 2f")
+    path = folder / "demux8.spice"
+    path.write_text("\n".join(lines + [".ends demux8"]) + "\n")
+    return read_netlist(path)
+
+
+def test_shielded_hold_nodes_pass(tmp_path):
+    text, excess = hold_report(hold_netlist(tmp_path))
+    assert excess == []
+    assert "H3     0.825  0.043  0.260  0.292" in text
+
+
+@pytest.mark.parametrize("line, bound", [("BUS", HOLD_BUS_MAX_FF), ("S", HOLD_GATE_MAX_FF), ("G", HOLD_GATE_MAX_FF),
+                                         ("GN", HOLD_GATE_MAX_FF)])
+def test_coupling_just_past_its_bound_fails(tmp_path, line, bound):
+    _, excess = hold_report(hold_netlist(tmp_path, [(5, line, bound)]))
+    assert excess == []
+    _, excess = hold_report(hold_netlist(tmp_path, [(5, line, bound * 1.001)]))
+    assert len(excess) == 1 and excess[0].startswith("H5 couples") and f"more than {bound:g} fF" in excess[0]
+
+
+@pytest.mark.parametrize("first, second", [(2, 6), (6, 2)])
+def test_largest_coupling_is_named_in_either_order(tmp_path, first, second):
+    text, _ = hold_report(hold_netlist(tmp_path, [(first, "G", 0.4), (second, "G", 0.3)]))
+    assert f"H{first} to G{first} 0.400 fF" in text
+
+
+def test_unshielded_bus_track_fails(tmp_path):
+    _, excess = hold_report(hold_netlist(tmp_path, [(3, "BUS", 56.175)]))
+    assert excess == ["H3 couples 56.175 fF to BUS, more than 2 fF"]
+
+
+def test_missing_gate_line_fails(tmp_path):
+    with pytest.raises(LuabiasError, match="G4N is not in"):
+        hold_report(hold_netlist(tmp_path, drop=["g4n"]))
+
+
+def test_garbled_hold_netlist_fails(tmp_path):
+    netlist = hold_netlist(tmp_path)
+    netlist.path.write_text(netlist.path.read_text().replace("0.26f", "0.26q", 1))
+    with pytest.raises(LuabiasError, match="is not a number"):
+        read_netlist(netlist.path)
+
+
+def test_hold_command_fails_and_keeps_the_report(tmp_path, capsys):
+    path = hold_netlist(tmp_path, [(3, "BUS", 56.175)]).path
+    build = tmp_path / "build"
+    assert main(["coupling", "demux8", "--hold", "--netlist", str(path), "--build", str(build)]) == 1
+    assert "H3 couples 56.175 fF to BUS" in capsys.readouterr().err
+    assert "over: H3 couples 56.175 fF to BUS" in (build / "coupling" / "demux8_hold.txt").read_text()
+    clean = hold_netlist(tmp_path).path
+    assert main(["coupling", "demux8", "--hold", "--netlist", str(clean), "--build", str(build)]) == 0
+    assert (build / "coupling" / "demux8_hold.txt").read_text().endswith("pass\n")
+
+
+def test_top_that_is_no_number_fails(tmp_path, capsys):
+    assert main(["coupling", "cdac", "--top", "abc", "--build", str(tmp_path)]) == 1
+    assert "--top must be a whole number of at least 1, not abc" in capsys.readouterr().err
+
+
+def test_hold_check_of_another_cell_fails(tmp_path, capsys):
+    assert main(["coupling", "integrator", "--hold", "--build", str(tmp_path)]) == 1
+    assert "not of integrator" in capsys.readouterr().err

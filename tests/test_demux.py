@@ -7,7 +7,7 @@ import pytest
 from luabias import kit, sim
 from luabias.errors import LuabiasError
 from luabias.netlist import render
-from luabias.size import table
+from luabias.size import read_bench_parameters, table
 from luabias.sizing import demux
 from luabias.spec import load
 
@@ -236,6 +236,17 @@ def test_droop_bench_on_ideal_cell(tmp_path):
     assert printed["droop_up_uv_per_s"] == pytest.approx(up, rel=0.01)
     assert printed["droop_down_uv_per_s"] == pytest.approx(down, rel=0.01)
     assert printed["droop_uv_per_s"] == pytest.approx(max(abs(up), abs(down)), rel=0.01)
+
+    # eight channels refreshed in turn, one clock period each, against one DAC step
+    parameters = read_bench_parameters(BUILD / "netlist" / "params.spice")
+    steps = max(abs(up), abs(down)) * 1e-6 * 8 * parameters["clock_period"] / parameters["dac_step"]
+    assert printed["droop_refresh_steps"] == pytest.approx(steps, rel=0.01)
+
+
+def test_stiff_bus_pedestal_bench_on_ideal_cell(tmp_path):
+    printed = bench("pedestal_stiff", CASES / "ideal_demux8", tmp_path)["tt"]
+    for level, name in LEVEL_FIGURES.items():
+        assert printed[name] == pytest.approx(ideal_pedestal_uv(level), rel=0.02)
 
 
 # prediction against ngspice at tt

@@ -3,8 +3,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from luabias.check_demux8 import Demux
-from luabias.checks import read_layout, top_cell
+from luabias.checks.common import read_layout, top_cell
+from luabias.checks.demux8 import Demux
 from luabias.errors import LuabiasError
 from luabias.layout import draw
 from luabias.layout.demux8 import PORTS, DemuxPlan

@@ -1,17 +1,20 @@
 import json
 import os
 import re
+import threading
+import time
 from pathlib import Path
 
 import pytest
 
-from luabias import cli, kit, ngspice
+from luabias import cli, gmid, kit, ngspice
 from luabias import size as size_module
 from luabias.errors import LuabiasError
 from luabias.netlist import BRANCH_UNITS
 from luabias.size import size, table
-from luabias.sizing import capacitors, switches
+from luabias.sizing import capacitors, demux, switches
 from luabias.sizing.probes import Bench, Probe
+from luabias.spec import load
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec" / "bias_dac.toml"
@@ -298,13 +301,15 @@ def test_bench_parameters_written(sized):
     assert "written by luabias size spec/bias_dac.toml" in text
     assert ".param vcm_level=0.4\n" in text and ".param vref_level=0.65\n" in text
     assert ".param clock_period=16u\n" in text and ".param bus_load=150p\n" in text
+    assert f".param dac_step={sizes['step_uv'][sizes['typical_corner']]:g}u\n" in text
 
 
 def test_changed_inputs_reach_the_parameters():
-    bench = {"vcm_v": 0.3, "vref_v": 0.55, "period_us": 20.0, "load_pf": 100.0}
+    bench = {"vcm_v": 0.3, "vref_v": 0.55, "period_us": 20.0, "load_pf": 100.0, "step_uv": 60.5}
     text = size_module.bench_parameters({"bench": bench}, "test")
     assert ".param vcm_level=0.3\n" in text and ".param vref_level=0.55\n" in text
     assert ".param clock_period=20u\n" in text and ".param bus_load=100p\n" in text
+    assert ".param dac_step=60.5u\n" in text
 
 
 def test_netlists_written_again_without_sizing(sized, tmp_path):
@@ -334,8 +339,94 @@ def test_rewrite_refuses_bad_sizes(tmp_path, text, message):
 
 def test_bench_parameters_read_back(tmp_path):
     path = tmp_path / "params.spice"
-    path.write_text(size_module.bench_parameters({"bench": {"vcm_v": 0.3, "vref_v": 0.55, "period_us": 20.0, "load_pf": 100.0}}, "test"))
+    bench = {"vcm_v": 0.3, "vref_v": 0.55, "period_us": 20.0, "load_pf": 100.0, "step_uv": 60.5}
+    path.write_text(size_module.bench_parameters({"bench": bench}, "test"))
     given = size_module.read_bench_parameters(path)
-    assert given == pytest.approx({"vcm_level": 0.3, "vref_level": 0.55, "clock_period": 20e-6, "bus_load": 100e-12})
+    assert given == pytest.approx({"vcm_level": 0.3, "vref_level": 0.55, "clock_period": 20e-6, "bus_load": 100e-12,
+                                   "dac_step": 60.5e-6})
     with pytest.raises(LuabiasError, match="no .*nothere.spice; run luabias size first"):
         size_module.read_bench_parameters(tmp_path / "nothere.spice")
+
+
+# progress and jobs
+
+@pytest.mark.parametrize("jobs", ["0", "-3", "abc", "2.5"])
+def test_jobs_refused_before_sizing(tmp_path, monkeypatch, capsys, jobs):
+    monkeypatch.chdir(ROOT)
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "sizes.json").write_text("{}\n")
+    assert cli.main(["size", "spec/bias_dac.toml", "--build", str(build), "--jobs", jobs]) == 1
+    captured = capsys.readouterr()
+    assert captured.err.strip() == f"luabias size: --jobs must be a whole number of at least 1, not {jobs}"
+    assert captured.out == ""
+    assert [path.name for path in build.iterdir()] == ["sizes.json"] and (build / "sizes.json").read_text() == "{}\n"
+
+
+def without_times(text):
+    return [re.sub(r" in [0-9.]+ s$", "", line) for line in text.splitlines()]
+
+
+def test_probe_corners_one_at_a_time(corners, tmp_path, capsys):
+    bench = Bench([corners["tt"], corners["ff_cold"]], tmp_path, kit.KIT, jobs=1)
+    probe = Probe((("cu", 5.0, 5.0),), 0.6, 0.6, 0.6, 0.40, 0.65)
+    bench.measure(probe)
+    bench.measure(probe)
+    assert without_times(capsys.readouterr().err) == [
+        "capacitor and switch probe 1 at tt (corner 1 of 2): started",
+        "capacitor and switch probe 1 at tt (corner 1 of 2): done",
+        "capacitor and switch probe 1 at ff_cold (corner 2 of 2): started",
+        "capacitor and switch probe 1 at ff_cold (corner 2 of 2): done",
+    ]
+
+
+class Overlap:
+    """Counts how many calls run at once."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.running = 0
+        self.most = 0
+
+    def __call__(self, result):
+        with self.lock:
+            self.running += 1
+            self.most = max(self.most, self.running)
+        time.sleep(0.2)
+        with self.lock:
+            self.running -= 1
+        return result
+
+
+@pytest.mark.parametrize("jobs, most", [(1, 1), (2, 2)])
+def test_demux_probe_jobs(corners, tmp_path, monkeypatch, capsys, jobs, most):
+    overlap = Overlap()
+    monkeypatch.setattr(demux.Probe, "corner", lambda self, corner, *rest: overlap(corner.name))
+    probe = demux.Probe(list(corners.values()), tmp_path, kit.KIT, jobs)
+    assert probe.measure(None, None, None, None, None) == {name: name for name in corners}
+    assert overlap.most == most
+    lines = without_times(capsys.readouterr().err)
+    assert sorted(lines) == sorted(
+        f"demux8 probe 1 at {name} (corner {index} of 3): {state}"
+        for index, name in enumerate(corners, start=1) for state in ("started", "done")
+    )
+
+
+@pytest.mark.parametrize("jobs, most", [(1, 1), (2, 2)])
+def test_gmid_sweeps_jobs(corners, tmp_path, monkeypatch, capsys, jobs, most):
+    overlap = Overlap()
+    monkeypatch.setattr(gmid, "sweep", lambda device, corner, grid, folder, kit: overlap((device, corner.name)))
+    monkeypatch.setattr(gmid, "save", lambda table, path, key: None)
+    chosen = [corners["tt"], corners["ss_hot"]]
+    found = gmid.tables(chosen, gmid.Grid.from_spec(load(SPEC)), build=tmp_path, workers=jobs)
+    assert found == {(device, name): (device, name) for name in ("tt", "ss_hot") for device in gmid.DEVICES}
+    assert overlap.most == most
+    lines = without_times(capsys.readouterr().err)
+    assert lines[0] == f"gm/ID tables: 4 to sweep, 0 read from the cache in {tmp_path / 'gmid'}"
+    assert sorted(lines[1:]) == sorted(
+        f"gm/ID sweep {index} of 4, {device} at {name}: {state}"
+        for index, (name, device) in enumerate(((n, d) for n in ("tt", "ss_hot") for d in gmid.DEVICES), start=1)
+        for state in ("started", "done")
+    )
+    if jobs == 1:
+        assert lines[1:3] == ["gm/ID sweep 1 of 4, nmos at tt: started", "gm/ID sweep 1 of 4, nmos at tt: done"]

@@ -79,8 +79,28 @@ def test_missing_key(tmp_path, capsys, monkeypatch):
 
 def test_missing_table(tmp_path):
     spec = variant(tmp_path, "[switch]", "[switches]")
-    with pytest.raises(LuabiasError, match="missing key switch.length_um"):
+    with pytest.raises(LuabiasError, match=r"spec.toml: no \[switch\] table"):
         load(spec)
+
+
+def without_amplifier(folder, instead=""):
+    path = variant(folder)
+    text, count = re.subn(r"^\[amplifier\]\n(?:(?!\[).*\n)*", "", path.read_text(), flags=re.M)
+    assert count == 1
+    path.write_text(instead + text)
+    return path
+
+
+def test_missing_amplifier_table(tmp_path, capsys, monkeypatch):
+    spec = without_amplifier(tmp_path)
+    with pytest.raises(LuabiasError, match=r"spec.toml: no \[amplifier\] table$"):
+        load(spec)
+    refused_without_output(tmp_path, spec, "spec.toml: no [amplifier] table", capsys, monkeypatch)
+
+
+def test_amplifier_not_a_table(tmp_path):
+    with pytest.raises(LuabiasError, match="spec.toml: amplifier must be a table, not 3"):
+        load(without_amplifier(tmp_path, "amplifier = 3\n"))
 
 
 @pytest.mark.parametrize(

@@ -11,6 +11,7 @@ from luabias.layout.rules import rule, snap_up
 # the layout's own spacings, in nm, on top of the kit's rules
 ELEMENT_GAP = 800
 STUB_OFFSET = 600
+SHIELD_STUB_OFFSET = 1200
 PAD_DROP = 450
 ROW_MARGIN = 1500
 CHANNEL_MARGIN = 700
@@ -82,11 +83,12 @@ class Drawn:
 class Mos:
     """A multi-finger sg13_hv device: gates joined by a poly bar above, every strip brought down on Metal2."""
 
-    def __init__(self, name, device, nets, library):
+    def __init__(self, name, device, nets, library, shield=None):
         self.name = name
         self.device = device
         self.nets = nets
         self.library = library
+        self.shield = shield
 
     def draw(self):
         pcell = self.library.pcell(self.device)
@@ -106,7 +108,7 @@ class Mos:
         bar_height = contact + 2 * rule("Cnt_d")
         poly_top = max(finger.y1 for finger in fingers)
         bar = Box(0, poly_top, 0, poly_top + bar_height)
-        gate_x = activ.x0 - STUB_OFFSET
+        gate_x = activ.x0 - (SHIELD_STUB_OFFSET if self.shield else STUB_OFFSET)
         bar = Box(gate_x - contact // 2 - rule("Cnt_d"), bar.y0, fingers[-1].x1, bar.y1)
         canvas.box("GatPoly", bar)
         gate_y = (bar.y0 + bar.y1) // 2
@@ -115,6 +117,9 @@ class Mos:
 
         pad_y = activ.y0 - PAD_DROP
         pins = [Pin(gate_x, gate_y, self.nets["g"])]
+        if self.shield:
+            # a quiet Metal2 stub between the gate stub and the first strip, down to the shield net's track
+            pins.append(Pin(activ.x0 - STUB_OFFSET, gate_y, self.shield))
         for index, strip in enumerate(strips):
             x = (strip.x0 + strip.x1) // 2
             canvas.box("Metal1", Box(strip.x0, pad_y, strip.x1, strip.y0))

@@ -92,6 +92,16 @@ class DemuxPlan(Plan):
         self.dummies = []
         self.library = None
 
+    def mos(self, name):
+        device = super().mos(name)
+        # The strip next to the gate stub couples most to the gate line. A switch puts its BUS strip there,
+        # and a dummy, whose strips are both on the hold node, gets a shield stub on its row's supply.
+        if name.startswith("MSW") and device.nets["s"] != "BUS":
+            device.nets = {**device.nets, "d": device.nets["s"], "s": device.nets["d"]}
+        if name.startswith("MDM"):
+            device.shield = "VSS" if device.device["kind"] == "nmos" else "VDD"
+        return device
+
     def optional(self, name):
         # the dummies follow the netlist, so a netlist without them draws a layout without them
         return [self.mos(name)] if name in self.by_name else []

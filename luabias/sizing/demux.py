@@ -1,9 +1,11 @@
 import math
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from luabias import ngspice
 from luabias.errors import LuabiasError
+from luabias.progress import duration, say, workers
 from luabias.netlist import render
 from luabias.sizing.amplifier import RATED_LENGTH_UM
 from luabias.sizing.capacitors import check_plate, grid_nearest, grid_up, square_side
@@ -250,13 +252,23 @@ def figure_names(sweep, pedestal_levels):
 
 
 class Probe:
-    """Runs the demux8 device and edge decks, each corner in its own run folder."""
+    """Runs the demux8 device and edge decks, at most jobs corners at once and each in its own run folder."""
 
-    def __init__(self, corners, folder, kit):
+    def __init__(self, corners, folder, kit, jobs=None):
         self.corners = corners
         self.folder = Path(folder)
         self.kit = kit
+        self.jobs = workers(jobs)
         self.rounds = 0
+
+    def timed(self, corner, *arguments):
+        count = f"corner {self.corners.index(corner) + 1} of {len(self.corners)}"
+        where = f"demux8 probe {self.rounds} at {corner.name} ({count})"
+        started = time.monotonic()
+        say(f"{where}: started")
+        figures = self.corner(corner, *arguments)
+        say(f"{where}: done in {duration(time.monotonic() - started)}")
+        return figures
 
     def corner(self, corner, shapes, plate, sweep, pedestal_levels, cell_text, deck_name):
         folder = self.folder / corner.name
@@ -287,10 +299,10 @@ class Probe:
     def measure(self, shapes, plate, sweep, pedestal_levels, cell_text):
         self.rounds += 1
         deck_name = f"demux8_{self.rounds}"
-        with ThreadPoolExecutor(max_workers=len(self.corners)) as pool:
+        with ThreadPoolExecutor(max_workers=min(self.jobs, len(self.corners))) as pool:
             jobs = {
                 corner.name: pool.submit(
-                    self.corner, corner, shapes, plate, sweep, pedestal_levels, cell_text, deck_name
+                    self.timed, corner, shapes, plate, sweep, pedestal_levels, cell_text, deck_name
                 )
                 for corner in self.corners
             }

@@ -1,9 +1,11 @@
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from luabias import ngspice
 from luabias.errors import LuabiasError
+from luabias.progress import duration, say, workers
 
 RAMP_S = 1e-6
 AC_HZ = 1e6
@@ -104,31 +106,37 @@ def deck(probe, corner):
 
 
 class Bench:
-    """Runs probe decks, one worker and run folder per corner, and keeps every result of the run."""
+    """Runs probe decks, at most jobs corners at once and each in its own run folder, and keeps every result."""
 
-    def __init__(self, corners, folder, kit):
+    def __init__(self, corners, folder, kit, jobs=None):
         self.corners = corners
         self.folder = Path(folder)
         self.kit = kit
+        self.jobs = workers(jobs)
         self.cache = {}
         self.rounds = 0
 
     def measure_corner(self, probe, corner, deck_name):
         key = (corner.name, probe)
         if key not in self.cache:
+            where = f"capacitor and switch probe {self.rounds} at {corner.name}"
+            where += f" (corner {self.corners.index(corner) + 1} of {len(self.corners)})"
+            started = time.monotonic()
+            say(f"{where}: started")
             values = ngspice.run(
                 deck(probe, corner), self.folder / corner.name, names(probe), deck=deck_name, kit=self.kit
             )
             for name, value in values.items():
                 if value <= 0:
                     raise LuabiasError(f"corner {corner.name}: {name} = {value:g} is not positive")
+            say(f"{where}: done in {duration(time.monotonic() - started)}")
             self.cache[key] = values
         return self.cache[key]
 
     def measure(self, probe):
         self.rounds += 1
         deck_name = f"size_{self.rounds}.sp"
-        with ThreadPoolExecutor(max_workers=len(self.corners)) as pool:
+        with ThreadPoolExecutor(max_workers=min(self.jobs, len(self.corners))) as pool:
             jobs = {
                 corner.name: pool.submit(self.measure_corner, probe, corner, deck_name) for corner in self.corners
             }

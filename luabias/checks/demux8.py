@@ -2,8 +2,8 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from luabias.checks import (Wiring, flat_region, nearest_ring, read_layout, series, spot, tap_regions, top_cell,
-                            um)
+from luabias.checks.common import (Wiring, flat_region, nearest_ring, read_layout, series, spot, tap_regions,
+                                   top_cell, um)
 from luabias.errors import LuabiasError
 
 CHANNELS = range(8)

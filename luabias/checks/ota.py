@@ -2,7 +2,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from luabias.checks import read_layout, top_cell, um
+from luabias.checks.common import read_layout, top_cell, um
 from luabias.errors import LuabiasError
 
 LAYERS = {

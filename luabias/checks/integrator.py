@@ -4,10 +4,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from luabias.check_ota import LAYERS as OTA_LAYERS
-from luabias.check_ota import METALS as OTA_METALS
-from luabias.check_ota import ota_results
-from luabias.checks import placements, read_layout, series, top_cell
+from luabias.checks.common import placements, read_layout, series, top_cell
+from luabias.checks.ota import LAYERS as OTA_LAYERS
+from luabias.checks.ota import METALS as OTA_METALS
+from luabias.checks.ota import ota_results
 from luabias.errors import LuabiasError
 from luabias.layout.analog import cmim_cell_name, mos_device, read_subckt
 from luabias.layout.rules import LABEL_DATATYPE, LAYERS, METALS

@@ -1,0 +1,4 @@
+include = "sim_params.limits.toml"
+
+[library]
+cells = ["sim_pair"]
