@@ -18,7 +18,7 @@ Many tests run ngspice on the kit's models. Rough run times from a fresh clone:
 | `make` | 7 minutes | 5 minutes |
 | `make test` | 6 minutes | 11 minutes |
 
-Most of `make` is installing the packages and sizing, so it takes about as long on 2 cores. `make signoff` takes about 100 minutes on 8 cores, nearly all of it the integrator's step bench over 40 mismatch samples, and demux8's part about 3 minutes. The 2-core times were taken with `taskset -c 6,7` on revision cec5f9f.
+Most of `make` is installing the packages and sizing, so it takes about as long on 2 cores. In `make signoff` the integrator's part took 53 minutes on 8 cores in the CI run of revision 3c9b8c7 and about 97 minutes in that of ba2f2de, nearly all of it the step bench over 40 mismatch samples; demux8's part takes about 3 minutes. The 2-core times were taken with `taskset -c 6,7` on revision cec5f9f.
 
 `make` writes build/sizes.json, the netlists in build/netlist (cdac, ota, bias, clockgen, integrator and demux8), and build/gds/cdac.gds, ota.gds, bias.gds, clockgen.gds, integrator.gds and demux8.gds. After drawing cdac, ota, demux8 and integrator it runs their layout checks (`luabias check`); bias and clockgen have no layout check of their own. The gm/ID tables are kept under build/gmid (about 140 MB) and swept again only when the kit's model files or the grid change. `make` also writes build/netlist/params.spice, the bench parameters (VCM, VREF, clock period, bus load and the DAC step) that the integrator benches and the droop bench include. `luabias netlist` writes the netlists and that file again from build/sizes.json without sizing. `make signoff` then runs the sign-off of the integrator's cells, with every integrator and clockgen bench at three corners and the step bench over 40 mismatch samples, and of demux8.
 
