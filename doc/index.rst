@@ -9,6 +9,7 @@ luabias sizes, draws and signs off an integrator-based switched-capacitor bias D
    amplifier
    integrator
    demux8
+   refresh
    design_review
 
 Integrator

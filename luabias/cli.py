@@ -74,6 +74,23 @@ def command_coupling(args):
     print(f"wrote {target}")
 
 
+def command_refresh(args):
+    from luabias.refresh import report
+    targets = None
+    if args.targets is not None:
+        try:
+            targets = [float(text) for text in args.targets.split(",")]
+        except ValueError:
+            raise LuabiasError(f"--targets must be volts separated by commas, not {args.targets!r}") from None
+    numbers = {}
+    for name in ("start", "bus_pf", "droop_uv"):
+        try:
+            numbers[name] = float(getattr(args, name))
+        except ValueError:
+            raise LuabiasError(f"--{name.replace('_', '-')} must be a number, not {getattr(args, name)!r}") from None
+    print(report(targets, numbers["start"], numbers["bus_pf"], numbers["droop_uv"], build=args.build), end="")
+
+
 def command_pending(args):
     raise LuabiasError(f"'luabias {args.command}' is not built yet; signoff/pending lists it")
 
@@ -149,6 +166,15 @@ def parser():
                           help="demux8: check each hold node's coupling to BUS and to its own S, G and GN")
     coupling.add_argument("--build", default="build")
     coupling.set_defaults(run=command_coupling)
+
+    refresh = commands.add_parser(
+        "refresh", help="schedule and charge of a refresh of demux8, sorted and unsorted, by equations (2) and (3)")
+    refresh.add_argument("--targets", help="volts of the channels, comma-separated (default: the study's eight)")
+    refresh.add_argument("--start", default="1.5", help="bus level before the refresh, V")
+    refresh.add_argument("--bus-pf", dest="bus_pf", default="150", help="bus capacitance C_P, pF")
+    refresh.add_argument("--droop-uv", dest="droop_uv", default="100", help="held levels below their targets, uV")
+    refresh.add_argument("--build", default="build")
+    refresh.set_defaults(run=command_refresh)
 
     views = commands.add_parser("views", help="not built yet")
     views.add_argument("rest", nargs="*")

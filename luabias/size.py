@@ -365,6 +365,7 @@ CELL_TEMPLATES = {
     "clockgen": "clockgen.spice.j2",
     "integrator": "integrator.spice.j2",
     "demux8": "demux8.spice.j2",
+    "bias_dac": "bias_dac.spice.j2",
 }
 
 
@@ -379,6 +380,7 @@ def cell_contexts(sizes):
             "reset": sizes["reset"],
         },
         "demux8": demux.netlist_context(sizes["demux8"]),
+        "bias_dac": {},
     }
 
 
@@ -413,7 +415,7 @@ def write(sizes, build, generator, with_sizes=True):
         for offset in STUDY_OFFSETS_MV:
             folder = study_folder(build, offset)
             for cell in ("cdac", *CELL_TEMPLATES):
-                if cell not in ("integrator", "demux8"):
+                if cell not in ("integrator", "demux8", "bias_dac"):
                     text = temporaries[netlists / f"{cell}.spice"].read_text()
                     write_text(text, beside(folder / f"{cell}.spice"))
             context = dict(contexts["integrator"], input_offset_mv=f"{offset:g}")

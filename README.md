@@ -20,7 +20,7 @@ Many tests run ngspice on the kit's models. Rough run times from a fresh clone:
 
 Most of `make` is installing the packages and sizing, so it takes about as long on 2 cores. In `make signoff` the integrator's part took 53 minutes on 8 cores in the CI run of revision 3c9b8c7 and about 97 minutes in that of ba2f2de, nearly all of it the step bench over 40 mismatch samples; demux8's part takes about 3 minutes. The 2-core times were taken with `taskset -c 6,7` on revision cec5f9f.
 
-`make` writes build/sizes.json, the netlists in build/netlist (cdac, ota, bias, clockgen, integrator and demux8), and build/gds/cdac.gds, ota.gds, bias.gds, clockgen.gds, integrator.gds and demux8.gds. After drawing cdac, ota, demux8 and integrator it runs their layout checks (`luabias check`); bias and clockgen have no layout check of their own. The gm/ID tables are kept under build/gmid (about 140 MB) and swept again only when the kit's model files or the grid change. `make` also writes build/netlist/params.spice, the bench parameters (VCM, VREF, clock period, bus load and the DAC step) that the integrator benches and the droop bench include. `luabias netlist` writes the netlists and that file again from build/sizes.json without sizing. `make signoff` then runs the sign-off of the integrator's cells, with every integrator and clockgen bench at three corners and the step bench over 40 mismatch samples, and of demux8.
+`make` writes build/sizes.json, the netlists in build/netlist (cdac, ota, bias, clockgen, integrator, demux8 and the top cell bias_dac), and build/gds/cdac.gds, ota.gds, bias.gds, clockgen.gds, integrator.gds and demux8.gds. After drawing cdac, ota, demux8 and integrator it runs their layout checks (`luabias check`); bias and clockgen have no layout check of their own. The gm/ID tables are kept under build/gmid (about 140 MB) and swept again only when the kit's model files or the grid change. `make` also writes build/netlist/params.spice, the bench parameters (VCM, VREF, clock period, bus load and the DAC step) that the integrator benches and the droop bench include. `luabias netlist` writes the netlists and that file again from build/sizes.json without sizing. `make signoff` then runs the sign-off of the integrator's cells, with every integrator and clockgen bench at three corners and the step bench over 40 mismatch samples, and of demux8.
 
 ## Commands
 
@@ -36,6 +36,7 @@ Most of `make` is installing the packages and sizing, so it takes about as long 
 | `luabias coupling demux8 --hold` | reads the extracted demux8 and fails when a hold node couples more than 2 fF to BUS or more than 0.5 fF to its own S, G or GN; writes build/coupling/demux8_hold.txt |
 | `luabias signoff integrator`, `demux8` | runs `signoff run signoff/integrator.toml` or `signoff/demux8.toml` |
 | `luabias sim BENCH --corners tt,ss_hot,ff_cold --mc N --seed S --jobs N` | runs benches/BENCH.sp on the schematic netlists in build/netlist, one worker a corner, with N mismatch samples, at the corners of the limits file that covers the bench's cell (or `--limits FILE`); prints every figure with its unit and the limit of any row that names it, and writes build/sim/BENCH/results.json. The verdict is signoff's |
+| `luabias refresh --targets V,V,...` | the schedule and the charge of equations (2) and (3) of a sorted and an unsorted refresh of demux8, and how the charge grows with the number of channels (reference manual, Refresh) |
 | `luabias views` | not built yet |
 
 To run one bench at schematic level, for example `luabias sim pedestal --corners tt`. To run it on the extracted netlists as the sign-off does, `signoff sim signoff/demux8.toml pedestal --corner tt --samples 0` (`--schematic` for the schematic). Progress lines of `luabias size` and `luabias sim` go to standard error.
