@@ -1,8 +1,10 @@
 import math
 import random
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from luabias.errors import LuabiasError
+from luabias.files import read_table
 
 CHANNELS = 8
 MAX_CODE = 15
@@ -243,7 +245,6 @@ def scaling(counts, dac, unit_ff, dac_pf, droop_v, seed=STUDY_SEED, start=STUDY_
 
 def dac_of(sizes_file):
     """The DAC's levels from sizes.json: VCM and the step at the typical corner, up to the bus range."""
-    from luabias.files import read_table
     sizes = read_table(sizes_file, "JSON", " (run luabias size first)")
     try:
         return Dac(sizes["bench"]["vcm_v"], sizes["bench"]["step_uv"] * 1e-6, TOP_V)
@@ -254,7 +255,6 @@ def dac_of(sizes_file):
 def report(targets=None, start=STUDY_MEAN_V, bus_pf=150.0, droop_uv=100.0, counts=(8, 100, 1000, 10000),
            unit_ff=15.0, build="build"):
     """The schedule and charge of a sorted and an unsorted refresh, and the scaling study, as text."""
-    from pathlib import Path
     dac = dac_of(Path(build) / "sizes.json")
     targets = study_targets(CHANNELS) if targets is None else targets
     if isinstance(droop_uv, bool) or not isinstance(droop_uv, (int, float)) or not math.isfinite(droop_uv):
