@@ -22,6 +22,10 @@ STUDY_SIGMA_V = 0.05
 STUDY_SEED = 3
 
 
+def finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
 @dataclass(frozen=True)
 class Dac:
     """The DAC's output levels: VCM plus a whole number of steps, up to the top of its range."""
@@ -32,7 +36,7 @@ class Dac:
     def __post_init__(self):
         for name in ("vcm", "step", "top"):
             value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            if not finite(value):
                 raise LuabiasError(f"DAC {name} must be a number of volts, not {value!r}")
         if not self.step > 0:
             raise LuabiasError(f"DAC step must be above 0 V, not {self.step:g} V")
@@ -41,7 +45,7 @@ class Dac:
 
     def code(self, volts):
         """The level nearest to volts, in steps above VCM."""
-        if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not math.isfinite(volts):
+        if not finite(volts):
             raise LuabiasError(f"a target must be a number of volts, not {volts!r}")
         if not self.vcm <= volts <= self.top:
             raise LuabiasError(f"target {volts:g} V lies outside the DAC's {self.vcm:g} to {self.top:g} V")
@@ -133,7 +137,7 @@ def refresh(targets, dac, order, start=None, held=None, bus_pf=None):
         if not isinstance(held, (list, tuple)) or len(held) != len(levels):
             raise LuabiasError(f"{len(levels)} targets need as many held levels, not {held!r}")
         held = volts_list(held, "a held level")
-        if isinstance(bus_pf, bool) or not isinstance(bus_pf, (int, float)) or not bus_pf > 0:
+        if not finite(bus_pf) or not bus_pf > 0:
             raise LuabiasError(f"the bus capacitance must be above 0 pF, not {bus_pf!r}")
     level = 0 if start is None else dac.code(start)
     schedule = Schedule(order)
@@ -194,7 +198,7 @@ def equations(levels, held, visit, bus_pf, hold_pf, previous):
 
 def volts_list(values, what):
     for volts in values:
-        if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not math.isfinite(volts):
+        if not finite(volts):
             raise LuabiasError(f"{what} must be a number of volts, not {volts!r}")
     return list(values)
 
@@ -207,7 +211,7 @@ def charges(targets, held, dac, order, bus_pf, hold_pf=HOLD_PF, start=None):
         raise LuabiasError(f"{len(targets)} targets need as many held levels, not {held!r}")
     held = volts_list(held, "a held level")
     for name, value in (("bus", bus_pf), ("hold", hold_pf)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        if not finite(value) or not value > 0:
             raise LuabiasError(f"the {name} capacitance must be above 0 pF, not {value!r}")
     codes = [dac.code(volts) for volts in targets]
     levels = [dac.volts(code) for code in codes]
@@ -257,7 +261,7 @@ def report(targets=None, start=STUDY_MEAN_V, bus_pf=150.0, droop_uv=100.0, count
     """The schedule and charge of a sorted and an unsorted refresh, and the scaling study, as text."""
     dac = dac_of(Path(build) / "sizes.json")
     targets = study_targets(CHANNELS) if targets is None else targets
-    if isinstance(droop_uv, bool) or not isinstance(droop_uv, (int, float)) or not math.isfinite(droop_uv):
+    if not finite(droop_uv):
         raise LuabiasError(f"--droop-uv must be a number, not {droop_uv!r}")
     levels = [dac.volts(dac.code(volts)) for volts in targets_of(targets)]
     held = [volts - droop_uv * 1e-6 for volts in levels]

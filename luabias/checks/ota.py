@@ -2,35 +2,13 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from luabias.checks.common import read_layout, top_cell, um
+from luabias.checks.common import LABEL_DATATYPE, LABELLED, STACK, read_layout, top_cell, um
+from luabias.checks.common import LAYERS as COMMON_LAYERS
 from luabias.errors import LuabiasError
 
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "NWell": (31, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-}
-LABEL_DATATYPE = 25
-
-# gate wiring, bottom up; neighbours connect where they overlap
-STACK = [
-    "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
-    "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1",
-]
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+# the amplifier holds no MIM, so its layer set leaves that layer out
+LAYERS = {name: layer for name, layer in COMMON_LAYERS.items() if name != "MIM"}
+METALS = LABELLED
 
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "PB", "NB")
 GATE_PORTS = ("INN", "INP", "PB", "NB")
