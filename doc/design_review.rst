@@ -76,7 +76,7 @@ Each case below holds for the plan as written. None of the parts it concerns is 
      - status
    * - S1
      - The clock edge that ends phase 2 also loads new values of B and UP. If the code latches switch the driven plates before the top-plate switches to SUM have opened, a downward stop (B from 15 to 0 with UP low) or an UP reversal pulls part of the last packet back, up to 15 steps. An upward ramp that stops is not affected, so upward step benches cannot show it.
-     - B and UP are captured on the rising edge of CLK, but reach the switch gating only after early phase 2 has opened and before phase 1 starts.
+     - B and UP are captured when the late phase 2 falls, after CLK rises, and reach the switch gating only after early phase 2 has opened and before phase 1 starts.
      - Bench stop (downward stop and UP reversal) with the project row stop_error in signoff/integrator.toml. The integrator's code latches, open while the early phase 1 is high, take a new code only once the packet on SUM is done.
    * - S2
      - The offset charge keeps its sign in both directions, so an up step is Cu (Vstep + Vos) / Cf and a down step Cu (Vstep - Vos) / Cf. With Vos of 1 mV they differ by 0.8 %, and unsorted refresh, which steps up and down between channels, drifts by about 5 steps for every 50 mV travelled up and back.
@@ -148,7 +148,7 @@ cdac and ``luabias size`` were tried as a new user would, and the extracted cdac
 Findings of the review of the control partition
 -----------------------------------------------
 
-The control was moved into its own cell, clockgen, so that the integrator's benches drive its phase inputs from sources. A review of the changed plan found P1 to P4. L1 to L3 were found while the partition was built.
+The control was moved into its own cell, clockgen, so that the integrator's benches drive its phase inputs from sources. A review of the changed plan found P1 to P4, and a later reading of the manual P5. L1 to L3 were found while the partition was built.
 
 .. list-table::
    :header-rows: 1
@@ -174,6 +174,10 @@ The control was moved into its own cell, clockgen, so that the integrator's benc
      - With clockgen at transistor level a sorted refresh of eight targets takes 74 minutes of one core and an unsorted one about 3.4 hours.
      - Only the short assembled bench runs clockgen at transistor level. The refresh bench drives the phases from sources and is split into runs of one channel.
      - Comes with bias_dac, pending.
+   * - P5
+     - The manual put the capture of B and UP on the rising edge of CLK, where a changed code may mix old and new bits: up to eight units wrong.
+     - The manual states capture and hold.
+     - Not tested.
    * - L1
      - With buffers on the top-plate drivers only, the top-plate path was two stages deeper than the driven-plate path, which ate into the 3 ns lead, and unequal input edges moved the down/up ratio by 0.46 %.
      - The driven-plate drivers end in the same buffers, and the input chains keep both paths equally deep.

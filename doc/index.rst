@@ -17,7 +17,7 @@ Integrator
 
 The integrator is a single-ended, non-inverting switched-capacitor integrator with bottom-plate sampling. In phase 1 the driven plates of the selected branches are connected to VREF and their top plates to VCM. In phase 2 the driven plates return to VCM and the top plates are connected to the summing node SUM. Each cycle moves Cin (VREF - VCM) onto the feedback capacitor Cf, so OUT moves by one step of Cin (VREF - VCM) / Cf. The code B[3:0] selects Cin from 1 to 15 unit capacitors Cu, and with UP low the driven-plate phases are swapped and OUT steps down.
 
-The code B and the direction UP are captured on the rising edge of CLK, but reach the switch gating only after the early phase 2 has opened the top-plate switches to SUM and before phase 1 starts. A downward stop or a reversal of UP therefore never pulls back a packet that is still connected to SUM.
+The code B and the direction UP are captured when the late phase 2 falls, about 10 to 20 ns after CLK rises, and reach the switch gating only after the early phase 2 has opened the top-plate switches to SUM and before phase 1 starts. A downward stop or a reversal of UP therefore never pulls back a packet that is still connected to SUM. B0 to B3, UP and RST must not change from the rising edge of CLK until that capture; changing them on the falling edge of CLK meets this.
 
 The amplifier offset Vos adds to the step in both directions with the same sign, so an up step is Cu (Vstep + Vos) / Cf and a down step Cu (Vstep - Vos) / Cf. The step bench prints their ratio over the mismatch samples, and a refresh that steps up and down counts each direction with its own measured step size, starting every unsorted pass from reset.
 

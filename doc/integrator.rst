@@ -42,9 +42,9 @@ SUM is the inverting input of the amplifier, and VCM its non-inverting input. Cf
    * - CLK
      - 62.5 kHz, one step per cycle; phase 1 follows CLK high, phase 2 CLK low
    * - RST
-     - high clears SEL0 to SEL3 and UPQ and sets RSW at once; the release is taken at the next capture
+     - high clears SEL0 to SEL3 and UPQ and sets RSW at once; the release is taken at the next capture. RST must not change from the rising edge of CLK until the capture; changing it on the falling edge of CLK meets this
    * - UP, B0 to B3
-     - direction and code, captured when the late phase 2 falls, 10 to 20 ns after CLK rises
+     - direction and code, captured when the late phase 2 falls, about 10 to 20 ns after CLK rises. They must not change from the rising edge of CLK until the capture; changing them on the falling edge of CLK meets this
    * - P1, P2, P1E, P2E, SEL0 to SEL3, UPQ, RSW
      - the integrator's inputs of the same names
 
